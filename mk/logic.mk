@@ -1,0 +1,17 @@
+# CONTROLLER, MEASUREMENTS AND MODEL
+.PHONY: rtl test-rtl test-tcl sweep
+
+rtl: build/cal_cosim.vvp
+
+build/cal_cosim.vvp: rtl/cal_ctrl.sv rtl/cal_cosim.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -s cal_cosim -o $@ $^
+
+test-rtl:
+	tclsh tests/cal_ctrl_tb.tcl
+
+test-tcl:
+	tclsh tests/density.test
+
+sweep:
+	tclsh scripts/ota1_sweep.tcl
