@@ -1,0 +1,81 @@
+hebdel offset calibration: power-up, co-simulated search, MEAS drift
+* The supply ramps over 2 us with every capacitor at 0 V, RST_N rises 10 us later and
+* the controller searches the trim code. MEAS then rises, the controller resets the
+* integrators once more and holds the input short with HALF low. The drift of
+* integrator 1 over 16 cycles, divided by 16 a1, is the residual input-referred offset.
+* The same drift in the first trial (code 16 with HALF, no correction) is the offset
+* before trim. Both include switch charge injection.
+
+.include board.inc
+.include ../spice/integrator1.spice
+.include ../spice/integrator2.spice
+.include ../spice/hebdel_core.spice
+.include ../spice/cal_cosim.spice
+.include ../spice/hebdel.spice
+.param t_ramp = 2u
+.param t_rstn = {31*tcyc + tcyc/4}
+.param t_meas = {127*tcyc + tcyc/4}
+
+* INPUT AT MID-SCALE
+rinp inp vcm 1k
+rinn inn vcm 1k
+
+* CONTROL PINS
+vrst_unit rst_unit 0 pwl(0 0 {t_rstn} 0 {t_rstn + 1n} 1)
+brst rst_host 0 v = v(vdd)*v(rst_unit)
+rrst rst_host rst_n 100
+vmeas_unit meas_unit 0 pwl(0 0 {t_meas} 0 {t_meas + 1n} 1)
+bmeas meas_host 0 v = v(vdd)*v(meas_unit)
+rmeas meas_host meas 100
+rload load 0 100
+rt4 t4 0 100
+rt3 t3 0 100
+rt2 t2 0 100
+rt1 t1 0 100
+rt0 t0 0 100
+
+xdut vdd 0 inp inn vrefp vrefn vcm ibias clk rst_n load meas t4 t3 t2 t1 t0 dout cal_done hebdel
+cdout dout 0 50f
+cdone cal_done 0 50f
+
+.control
+set num_threads=1
+let tcyc = 390.625e-9
+save v(xdut.xcore.out1p) v(xdut.xcore.out1n) v(xdut.ctl_rst) v(cal_done)
++ v(xdut.ctl_t4) v(xdut.ctl_t3) v(xdut.ctl_t2) v(xdut.ctl_t1) v(xdut.ctl_t0)
+tran 1e-9 58.59375e-6
+let vout = v(xdut.xcore.out1p) - v(xdut.xcore.out1n)
+
+* SEARCH
+meas tran t_done when v(cal_done)=0.5 rise=1
+let cal_done_cycles = (t_done - 31*tcyc - tcyc/4)/tcyc
+meas tran t_first when v(xdut.ctl_rst)=0.5 fall=1
+let t_a = t_first + tcyc/4
+let t_b = t_first + 16.25*tcyc
+meas tran v_first_a find vout at=$&t_a
+meas tran v_first_b find vout at=$&t_b
+let offset_signed_before_mv = 1000*(v_first_b - v_first_a)/(16*0.25)
+let offset_before_trim_mv = abs(offset_signed_before_mv)
+
+* TRIM CODE
+meas tran b4 find v(xdut.ctl_t4) at=$&t_done
+meas tran b3 find v(xdut.ctl_t3) at=$&t_done
+meas tran b2 find v(xdut.ctl_t2) at=$&t_done
+meas tran b1 find v(xdut.ctl_t1) at=$&t_done
+meas tran b0 find v(xdut.ctl_t0) at=$&t_done
+let trim_code = 16*(b4 > 0.5) + 8*(b3 > 0.5) + 4*(b2 > 0.5) + 2*(b1 > 0.5) + (b0 > 0.5)
+
+* RESIDUAL
+meas tran t_meas_rst when v(xdut.ctl_rst)=0.5 fall=last
+let t_a = t_meas_rst + tcyc/4
+let t_b = t_meas_rst + 16.25*tcyc
+meas tran v_res_a find vout at=$&t_a
+meas tran v_res_b find vout at=$&t_b
+let residual_signed_mv = 1000*(v_res_b - v_res_a)/(16*0.25)
+let residual_offset_mv = abs(residual_signed_mv)
+if t_meas_rst < t_done
+  echo Error: no integrator reset followed MEAS
+end
+print cal_done_cycles trim_code offset_signed_before_mv offset_before_trim_mv residual_signed_mv residual_offset_mv
+.endc
+.end

@@ -1,0 +1,62 @@
+hebdel power, started with LOAD
+* The IP starts with a stored trim code and converts a -6 dBFS tone of 48 cycles period.
+* The power delivered by the supply, the references, VCM and IBIAS is averaged over
+* cycles 16 to 48. The co-simulated controller draws nothing from these sources.
+
+.include board.inc
+.include ../spice/integrator1.spice
+.include ../spice/integrator2.spice
+.include ../spice/hebdel_core.spice
+.include ../spice/cal_cosim.spice
+.include ../spice/hebdel.spice
+.param t_ramp = 1u
+.param t_rstn = {8*tcyc + tcyc/4}
+
+* INPUT
+vu u 0 sin(0 0.5 {1/(48*tcyc)})
+binp inp_host 0 v = v(vdd)*(0.5 + 0.4*v(u)/{vdd})
+binn inn_host 0 v = v(vdd)*(0.5 - 0.4*v(u)/{vdd})
+rinp inp_host inp 1k
+rinn inn_host inn 1k
+
+* CONTROL PINS
+vrst_unit rst_unit 0 pwl(0 0 {t_rstn} 0 {t_rstn + 1n} 1)
+brst rst_host 0 v = v(vdd)*v(rst_unit)
+rrst rst_host rst_n 100
+bhigh high_host 0 v = v(vdd)
+rload high_host load 100
+rmeas meas 0 100
+rt4 high_host t4 100
+rt3 t3 0 100
+rt2 t2 0 100
+rt1 t1 0 100
+rt0 t0 0 100
+
+xdut vdd 0 inp inn vrefp vrefn vcm ibias clk rst_n load meas t4 t3 t2 t1 t0 dout cal_done hebdel
+cdout dout 0 50f
+cdone cal_done 0 50f
+
+.control
+set num_threads=1
+save v(vdd) i(vsup) v(vrefp_host) v(vrefp) v(vrefn_host) v(vrefn) v(vcm_host) v(vcm) v(ibias) v(cal_done)
+tran 1e-9 18.75e-6
+meas tran t_done when v(cal_done)=0.5 rise=1
+
+* POWER FROM EACH HOST SOURCE
+let p_supply = -v(vdd)*i(vsup)
+let p_refs = v(vrefp_host)*(v(vrefp_host) - v(vrefp))/100 + v(vrefn_host)*(v(vrefn_host) - v(vrefn))/100
+let p_vcm = v(vcm_host)*(v(vcm_host) - v(vcm))/100
+let p_bias = v(ibias)*(5e-6 - v(ibias)/10e6)
+meas tran supply_avg avg p_supply from=6.25e-6 to=18.75e-6
+meas tran refs_avg avg p_refs from=6.25e-6 to=18.75e-6
+meas tran vcm_avg avg p_vcm from=6.25e-6 to=18.75e-6
+meas tran bias_avg avg p_bias from=6.25e-6 to=18.75e-6
+let supply_mw = 1000*supply_avg
+let refs_mw = 1000*refs_avg
+let total_mw = 1000*(supply_avg + refs_avg + vcm_avg + bias_avg)
+if t_done > 6.25e-6
+  echo Error: CAL_DONE rose after the averaging window opened
+end
+print supply_mw refs_mw total_mw
+.endc
+.end

@@ -1,0 +1,61 @@
+hebdel slow ramp at typical, started with LOAD
+* The IP starts with a stored trim code (LOAD high, TRIM_IN = 16) and skips the search.
+* The input ramps from -0.62 FS at cycle 0 to +0.62 FS at cycle 270. DOUT is read
+* 20 ns before each falling CLK edge.
+
+.include board.inc
+.include ../spice/integrator1.spice
+.include ../spice/integrator2.spice
+.include ../spice/hebdel_core.spice
+.include ../spice/cal_cosim.spice
+.include ../spice/hebdel.spice
+.param t_ramp = 1u
+.param t_rstn = {8*tcyc + tcyc/4}
+
+* INPUT
+vu u 0 pwl(0 -0.62 {270*tcyc} 0.62)
+binp inp_host 0 v = v(vdd)*(0.5 + 0.4*v(u)/{vdd})
+binn inn_host 0 v = v(vdd)*(0.5 - 0.4*v(u)/{vdd})
+rinp inp_host inp 1k
+rinn inn_host inn 1k
+
+* CONTROL PINS
+vrst_unit rst_unit 0 pwl(0 0 {t_rstn} 0 {t_rstn + 1n} 1)
+brst rst_host 0 v = v(vdd)*v(rst_unit)
+rrst rst_host rst_n 100
+bhigh high_host 0 v = v(vdd)
+rload high_host load 100
+rmeas meas 0 100
+rt4 high_host t4 100
+rt3 t3 0 100
+rt2 t2 0 100
+rt1 t1 0 100
+rt0 t0 0 100
+
+xdut vdd 0 inp inn vrefp vrefn vcm ibias clk rst_n load meas t4 t3 t2 t1 t0 dout cal_done hebdel
+cdout dout 0 50f
+cdone cal_done 0 50f
+
+.control
+set num_threads=1
+let tcyc = 390.625e-9
+let t_rstn = 8*tcyc + tcyc/4
+save v(dout) v(inp) v(inn) v(vrefp) v(vrefn) v(cal_done)
+tran 48.828125e-9 105.46875e-6
+meas tran t_done when v(cal_done)=0.5 rise=1
+let cal_done_cycles = (t_done - t_rstn)/tcyc
+print cal_done_cycles
+
+* BITSTREAM
+* Written only if CAL_DONE rose before the judged span starts at cycle 16.
+if t_done < 16*tcyc
+  let vin = v(inp) - v(inn)
+  let vref = v(vrefp) - v(vrefn)
+  let dout = v(dout)
+  linearize dout vin vref
+  set wr_singlescale
+  set wr_vecnames
+  wrdata dout.txt dout vin vref
+end
+.endc
+.end

@@ -1,0 +1,58 @@
+hebdel trim range: integrator-1 drift at trim codes 0 and 31
+* The analog core runs with the input shorted and feedback off (CAL), as in the search,
+* but with HALF low. After one reset cycle integrator 1 drifts by a1 times the net
+* input-referred offset each cycle. The drift over 16 cycles divided by 16 a1 gives
+* that offset for each code, and the smaller magnitude of the two is the range.
+
+.include board.inc
+.include ../spice/integrator1.spice
+.include ../spice/integrator2.spice
+.include ../spice/hebdel_core.spice
+.param t_ramp = 1u
+.param t_rel = {6.5*tcyc + 5n}
+.param bits = 0
+
+rinp inp vcm 1k
+rinn inn vcm 1k
+
+* CONTROL
+vrst_unit rst_unit 0 pwl(0 1 {t_rel} 1 {t_rel + 1n} 0)
+brst rst_host 0 v = v(vdd)*v(rst_unit)
+rrst rst_host ctl_rst 100
+rcal ctl_cal vdd 100
+rhalf ctl_half 0 100
+bt t_host 0 v = v(vdd)*{bits}
+rt4 t_host ctl_t4 100
+rt3 t_host ctl_t3 100
+rt2 t_host ctl_t2 100
+rt1 t_host ctl_t1 100
+rt0 t_host ctl_t0 100
+
+xcore vdd 0 inp inn vrefp vrefn vcm ibias clk dout
++ ctl_cal ctl_half ctl_rst ctl_t4 ctl_t3 ctl_t2 ctl_t1 ctl_t0 hebdel_core
+cdout dout 0 50f
+
+.control
+set num_threads=1
+save v(xcore.out1p) v(xcore.out1n)
+foreach code 0 31
+  if $code = 0
+    alterparam bits = 0
+  else
+    alterparam bits = 1
+  end
+  reset
+  tran 1e-9 9.2e-6
+  let vout = v(xcore.out1p) - v(xcore.out1n)
+  meas tran v_a find vout at=2.6417e-6
+  meas tran v_b find vout at=8.8917e-6
+  if $code = 0
+    let offset_code0_mv = 1000*(v_b - v_a)/(16*0.25)
+  else
+    let offset_code31_mv = 1000*(v_b - v_a)/(16*0.25)
+  end
+end
+let range_mv = min(abs(offset_code0_mv), abs(offset_code31_mv))
+print offset_code0_mv offset_code31_mv range_mv
+.endc
+.end
