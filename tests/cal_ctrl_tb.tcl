@@ -1,0 +1,33 @@
+#!/usr/bin/env tclsh
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+set build [file join $root build]
+file mkdir $build
+set vvp_file [file join $build cal_ctrl_tb.vvp]
+
+# COMPILE AND RUN
+# A compile error, a crash or a missing summary line fails the test.
+if {[catch {
+  exec iverilog -g2012 -o $vvp_file [file join $root rtl cal_ctrl.sv] \
+      [file join $root tests cal_ctrl_tb.sv] 2>@1
+} message]} {
+  puts stderr "cal_ctrl_tb: iverilog failed: $message"
+  exit 1
+}
+if {[catch {exec vvp -n $vvp_file} text]} {
+  puts stderr "cal_ctrl_tb: vvp failed: $text"
+  exit 1
+}
+puts $text
+
+# SUMMARY
+foreach name {failures cal_cycles unknown_outputs} {
+  if {![regexp -line "^$name = (-?\\d+)\$" $text -> value($name)]} {
+    puts stderr "cal_ctrl_tb: no '$name' line in the testbench output"
+    exit 1
+  }
+}
+if {$value(failures) != 0 || $value(unknown_outputs) != 0} {
+  puts stderr "cal_ctrl_tb: $value(failures) failed checks, $value(unknown_outputs) unknown outputs"
+  exit 1
+}
