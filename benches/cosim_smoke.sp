@@ -1,8 +1,4 @@
 hebdel controller co-simulation smoke test
-* CLK rises at tcyc/2 + k*tcyc and RST_N rises a quarter cycle before the
-* third edge. DOUT answers the five trials 1, 0, 1, 1, 0, so the search
-* must end on code 10110 (22), and CAL_DONE must rise on the 94th edge
-* after the release.
 
 .include ../spice/cal_cosim.spice
 .param tcyc = 390.625n
@@ -14,6 +10,7 @@ vclk clk_host 0 pulse(0 {vdd} {tcyc/2} 1n 1n {tcyc/2 - 1n} {tcyc})
 rclk clk_host clk 100
 
 * CONTROL PINS
+* CLK rises at tcyc/2 + k*tcyc, and RST_N a quarter cycle before the third edge.
 vrst rst_host 0 pwl(0 0 {t_rst} 0 {t_rst + 1n} {vdd})
 rrst rst_host rst_n 100
 rload load 0 100
@@ -25,7 +22,8 @@ rt1 t1 0 100
 rt0 t0 0 100
 
 * COMPARATOR ANSWERS
-* Each level spans the decision edge of one trial (edges 21, 39, 57, 75, 93).
+* The trials read 1, 0, 1, 1, 0 at edges 21, 39, 57, 75 and 93 after the
+* release, so the search ends on code 22 and CAL_DONE rises on edge 94.
 vdout dout_host 0 pwl(0 {vdd} {31.5*tcyc} {vdd} {31.5*tcyc + 1n} 0
 + {49.5*tcyc} 0 {49.5*tcyc + 1n} {vdd} {85.5*tcyc} {vdd} {85.5*tcyc + 1n} 0)
 rdout dout_host dout 100
