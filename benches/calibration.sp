@@ -63,7 +63,7 @@ meas tran b3 find v(xdut.ctl_t3) at=$&t_done
 meas tran b2 find v(xdut.ctl_t2) at=$&t_done
 meas tran b1 find v(xdut.ctl_t1) at=$&t_done
 meas tran b0 find v(xdut.ctl_t0) at=$&t_done
-let trim_code = 16*(b4 > 0.5) + 8*(b3 > 0.5) + 4*(b2 > 0.5) + 2*(b1 > 0.5) + (b0 > 0.5)
+let trim_code = 16*(b4 gt 0.5) + 8*(b3 gt 0.5) + 4*(b2 gt 0.5) + 2*(b1 gt 0.5) + (b0 gt 0.5)
 
 * RESIDUAL
 meas tran t_meas_rst when v(xdut.ctl_rst)=0.5 fall=last
@@ -73,7 +73,7 @@ meas tran v_res_a find vout at=$&t_a
 meas tran v_res_b find vout at=$&t_b
 let residual_signed_mv = 1000*(v_res_b - v_res_a)/(16*0.25)
 let residual_offset_mv = abs(residual_signed_mv)
-if t_meas_rst < t_done
+if t_meas_rst lt t_done
   echo Error: no integrator reset followed MEAS
 end
 print cal_done_cycles trim_code offset_signed_before_mv offset_before_trim_mv residual_signed_mv residual_offset_mv

@@ -51,7 +51,7 @@ print cal_done_cycles
 
 * BITSTREAM
 * Written only if the search finished before the first segment starts at cycle 130.
-if t_done < 130*tcyc
+if t_done lt 130*tcyc
   let vin = v(inp) - v(inn)
   let vref = v(vrefp) - v(vrefn)
   let dout = v(dout)

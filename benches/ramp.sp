@@ -48,7 +48,7 @@ print cal_done_cycles
 
 * BITSTREAM
 * Written only if CAL_DONE rose before the judged span starts at cycle 16.
-if t_done < 16*tcyc
+if t_done lt 16*tcyc
   let vin = v(inp) - v(inn)
   let vref = v(vrefp) - v(vrefn)
   let dout = v(dout)

@@ -37,8 +37,8 @@ set num_threads=1
 save v(dout) v(cal_done)
 tran 1e-9 7.8125e-6
 meas tran ones integ v(dout) from=3.90625e-6 to=7.8125e-6
-let dout_density = 2*ones/(3.90625e-6*1.2) - 1
-print dout_density
+
+
 rusage cputime
 .endc
 .end

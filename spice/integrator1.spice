@@ -28,15 +28,16 @@ xgrn_p OFFRN_P CAL DB P2D VDD VSS sg13g2_o21ai_1
 xgrn_n OFFRN_N CAL D P2D VDD VSS sg13g2_o21ai_1
 
 * SLOW TURN-ON DRIVERS
-* The reference switches close with a 5 to 10 ns edge so that the OTA follows the
-* left-plate step and the summing node stays above VSS. They open at full speed.
+* The reference switches close on a 35 to 55 ns gate edge so that ota1, which slews at
+* about 16 V/us, follows the left-plate step and the summing node stays above VSS.
+* Edges of 5 to 10 ns left it at -0.13 to -0.07 V. They open at full speed.
 xdrp_pu_p GRP_P ONRP_P VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 m=1
-xdrp_pd_p GRP_P ONRP_P VSS VSS sg13_lv_nmos w=0.15u l=2u ng=1 m=1
+xdrp_pd_p GRP_P ONRP_P VSS VSS sg13_lv_nmos w=0.15u l=24u ng=1 m=1
 xdrp_pu_n GRP_N ONRP_N VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 m=1
-xdrp_pd_n GRP_N ONRP_N VSS VSS sg13_lv_nmos w=0.15u l=2u ng=1 m=1
-xdrn_pu_p GRN_P OFFRN_P VDD VDD sg13_lv_pmos w=0.15u l=0.8u ng=1 m=1
+xdrp_pd_n GRP_N ONRP_N VSS VSS sg13_lv_nmos w=0.15u l=24u ng=1 m=1
+xdrn_pu_p GRN_P OFFRN_P VDD VDD sg13_lv_pmos w=0.15u l=20u ng=1 m=1
 xdrn_pd_p GRN_P OFFRN_P VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
-xdrn_pu_n GRN_N OFFRN_N VDD VDD sg13_lv_pmos w=0.15u l=0.8u ng=1 m=1
+xdrn_pu_n GRN_N OFFRN_N VDD VDD sg13_lv_pmos w=0.15u l=20u ng=1 m=1
 xdrn_pd_n GRN_N OFFRN_N VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 
 * REFERENCE SWITCHES

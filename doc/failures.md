@@ -1,0 +1,24 @@
+# Design failures
+
+Each entry is something that did not work on the way, with its cause and the fix.
+
+## Settling sweep chose a point with no time margin
+The first chosen point of the first-OTA sweep (6 uA) met the 0.05% error margin but settled to 0.1% only after 160 to 170 ns of the 180 ns usable. Because the error falls exponentially, a margin in error buys only about 5 ns. The sweep now also bounds the time to 0.1% at 80% of the usable time, which moved the point to 8 uA and 120 mV.
+
+## Paper's slewing row and static terms do not balance charge
+Table 2 of *Sigma-delta modulator modeling analysis and design* as printed makes the summing node settle exponentially while slewing instead of ramping, Eq. 6 (Vo = Va Fdc) does not agree with the static terms of Table 2, and the cross term of Ceq,s in Table 1 differs from the charge balance of the sampling phase. The model derives all three from charge balance and says so beside each.
+
+## Comparison operators in ngspice control blocks
+`(b4 > vmid)` inside `.control` is read as an output redirect ("ambiguous output redirect"), and a `tran` stop time written as an expression was refused. The decks use `gt` and `lt` and literal stop times.
+
+## Sweep record named the wrong overdrive
+A table loop in the sweep script reused the variable that held the chosen von, so the record said 300 mV. The loop variable was renamed.
+
+## Density test cases read 4.7% for a 5% error
+The test generator changed the input on the row at the start of each cycle and stopped one row short, so linear interpolation mixed the next cycle into boundary samples and dropped the last cycle. The input now changes just after the cycle start and the rows run through N cycles.
+
+## Variables lost between transient runs
+In int1_step the full-scale ratio was computed in the first transient and read in the second, but a `let` vector lives in the plot of its run and is gone once the next `tran` makes a new plot. The deck keeps it in the const plot.
+
+## Summing node below VSS with 5 to 10 ns reference edges
+With the reference-switch gates of integrator 1 rising in 1 to 2 ns, the summing node fell to -0.13 V in the full-scale step from the state extreme at tt, and with 8 to 12 ns edges it still fell to -0.07 V. The left plate moves 0.8 V, so Cs1 asks for about 60 uA while ota1 slews its output at about 16 V/us, which pulls only about 48 uA through Ci1. The weak devices of the turn-on drivers were lengthened (20 and 24 um) for 35 to 55 ns edges. The summing node then stays above 0.10 V at tt, ss_cold and ff_hot, and the settling error stays near 0.001%.
