@@ -67,17 +67,17 @@ C {devices/lab_pin.sym} 220 -480 0 0 {name=l26 sig_type=std_logic lab=CMD}
 C {devices/lab_pin.sym} 260 -450 0 1 {name=l27 sig_type=std_logic lab=TAIL}
 C {devices/lab_pin.sym} 260 -480 0 1 {name=l28 sig_type=std_logic lab=VDD}
 T {CMFB half of I0, 1.6 x MCD} 200 -430 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 40 -340 0 0 {name=MPIP l=2.2u w=28u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 40 -340 0 0 {name=MPIP l=2.2u w=36u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 60 -370 0 1 {name=l29 sig_type=std_logic lab=TAIL}
 C {devices/lab_pin.sym} 20 -340 0 0 {name=l30 sig_type=std_logic lab=INP}
 C {devices/lab_pin.sym} 60 -310 0 1 {name=l31 sig_type=std_logic lab=TRN}
 C {devices/lab_pin.sym} 60 -340 0 1 {name=l32 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 240 -340 0 0 {name=MPIN l=2.2u w=28u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 240 -340 0 0 {name=MPIN l=2.2u w=36u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 260 -370 0 1 {name=l33 sig_type=std_logic lab=TAIL}
 C {devices/lab_pin.sym} 220 -340 0 0 {name=l34 sig_type=std_logic lab=INN}
 C {devices/lab_pin.sym} 260 -310 0 1 {name=l35 sig_type=std_logic lab=TRP}
 C {devices/lab_pin.sym} 260 -340 0 1 {name=l36 sig_type=std_logic lab=VDD}
-T {Same area as in ota1, so the pair offset sigma stays at 0.40 mV, which the calibration budget needs.
+T {Same area as in ota1, so the pair offset sigma stays at 0.35 mV, which the calibration budget needs.
 At 1.6 uA each the pair sits in weak inversion.
 Bodies on VDD lift the sources, which gives the drains more room at ss_cold.} 0 -290 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 40 -180 0 0 {name=MCP l=0.5u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -174,97 +174,79 @@ C {devices/lab_pin.sym} 1360 -320 0 1 {name=l96 sig_type=std_logic lab=VSS}
 T {replica of MCM} 1300 -270 0 0 0.15 0.15 {}
 T {SWITCHED-CAPACITOR SENSE} 1600 -560 0 0 0.4 0.4 {}
 T {CRP and CRN sit across OUT and CMC in phase 1 and are recharged to VCM - VCMB in phase 2, which keeps the phase-2 load light.
-Long-channel transmission gates still conduct near VDD/2 at ss_cold. They only refresh 25 fF.} 1600 -530 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1640 -440 0 0 {name=CSP model=cap_cmim w=4e-6 l=4e-6 m=1 spiceprefix=X}
+Gates at VCM and the outputs pair equal NMOS and PMOS halves, so their channel charges cancel to first order.
+CMC and VCMB sit near 0.3 V, where a small NMOS alone conducts at every corner. With long NMOS switches there and
+25 fF caps, the output CM rose by 150 mV in phase 2 at ff_hot.} 1600 -530 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 1640 -440 0 0 {name=CSP model=cap_cmim w=5.7e-6 l=5.7e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1640 -470 0 1 {name=l97 sig_type=std_logic lab=CMC}
 C {devices/lab_pin.sym} 1640 -410 0 1 {name=l98 sig_type=std_logic lab=OUTP}
-C {sg13g2_pr/cap_cmim.sym} 1760 -440 0 0 {name=CSN model=cap_cmim w=4e-6 l=4e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1760 -440 0 0 {name=CSN model=cap_cmim w=5.7e-6 l=5.7e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1760 -470 0 1 {name=l99 sig_type=std_logic lab=CMC}
 C {devices/lab_pin.sym} 1760 -410 0 1 {name=l100 sig_type=std_logic lab=OUTN}
-C {sg13g2_pr/cap_cmim.sym} 1880 -440 0 0 {name=CRP model=cap_cmim w=4e-6 l=4e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1880 -440 0 0 {name=CRP model=cap_cmim w=5.7e-6 l=5.7e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1880 -470 0 1 {name=l101 sig_type=std_logic lab=RPB}
 C {devices/lab_pin.sym} 1880 -410 0 1 {name=l102 sig_type=std_logic lab=RPA}
-C {sg13g2_pr/cap_cmim.sym} 2000 -440 0 0 {name=CRN model=cap_cmim w=4e-6 l=4e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2000 -440 0 0 {name=CRN model=cap_cmim w=5.7e-6 l=5.7e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2000 -470 0 1 {name=l103 sig_type=std_logic lab=RNB}
 C {devices/lab_pin.sym} 2000 -410 0 1 {name=l104 sig_type=std_logic lab=RNA}
-T {25 fF each} 1640 -390 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1640 -300 0 0 {name=MS1 l=1u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {50 fF each} 1640 -390 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1640 -300 0 0 {name=MS1 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1660 -330 0 1 {name=l105 sig_type=std_logic lab=RPA}
 C {devices/lab_pin.sym} 1620 -300 0 0 {name=l106 sig_type=std_logic lab=P1}
 C {devices/lab_pin.sym} 1660 -270 0 1 {name=l107 sig_type=std_logic lab=OUTP}
 C {devices/lab_pin.sym} 1660 -300 0 1 {name=l108 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1760 -300 0 0 {name=MS1B l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1760 -300 0 0 {name=MS1B l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1780 -330 0 1 {name=l109 sig_type=std_logic lab=RPA}
 C {devices/lab_pin.sym} 1740 -300 0 0 {name=l110 sig_type=std_logic lab=P1B}
 C {devices/lab_pin.sym} 1780 -270 0 1 {name=l111 sig_type=std_logic lab=OUTP}
 C {devices/lab_pin.sym} 1780 -300 0 1 {name=l112 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1880 -300 0 0 {name=MS2 l=1u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1880 -300 0 0 {name=MS2 l=0.3u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1900 -330 0 1 {name=l113 sig_type=std_logic lab=RPB}
 C {devices/lab_pin.sym} 1860 -300 0 0 {name=l114 sig_type=std_logic lab=P1}
 C {devices/lab_pin.sym} 1900 -270 0 1 {name=l115 sig_type=std_logic lab=CMC}
 C {devices/lab_pin.sym} 1900 -300 0 1 {name=l116 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 -300 0 0 {name=MS2B l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 2020 -330 0 1 {name=l117 sig_type=std_logic lab=RPB}
-C {devices/lab_pin.sym} 1980 -300 0 0 {name=l118 sig_type=std_logic lab=P1B}
-C {devices/lab_pin.sym} 2020 -270 0 1 {name=l119 sig_type=std_logic lab=CMC}
-C {devices/lab_pin.sym} 2020 -300 0 1 {name=l120 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1640 -200 0 0 {name=MS3 l=1u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1640 -200 0 0 {name=MS3 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1660 -230 0 1 {name=l121 sig_type=std_logic lab=RNA}
 C {devices/lab_pin.sym} 1620 -200 0 0 {name=l122 sig_type=std_logic lab=P1}
 C {devices/lab_pin.sym} 1660 -170 0 1 {name=l123 sig_type=std_logic lab=OUTN}
 C {devices/lab_pin.sym} 1660 -200 0 1 {name=l124 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1760 -200 0 0 {name=MS3B l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1760 -200 0 0 {name=MS3B l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1780 -230 0 1 {name=l125 sig_type=std_logic lab=RNA}
 C {devices/lab_pin.sym} 1740 -200 0 0 {name=l126 sig_type=std_logic lab=P1B}
 C {devices/lab_pin.sym} 1780 -170 0 1 {name=l127 sig_type=std_logic lab=OUTN}
 C {devices/lab_pin.sym} 1780 -200 0 1 {name=l128 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1880 -200 0 0 {name=MS4 l=1u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1880 -200 0 0 {name=MS4 l=0.3u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1900 -230 0 1 {name=l129 sig_type=std_logic lab=RNB}
 C {devices/lab_pin.sym} 1860 -200 0 0 {name=l130 sig_type=std_logic lab=P1}
 C {devices/lab_pin.sym} 1900 -170 0 1 {name=l131 sig_type=std_logic lab=CMC}
 C {devices/lab_pin.sym} 1900 -200 0 1 {name=l132 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 -200 0 0 {name=MS4B l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 2020 -230 0 1 {name=l133 sig_type=std_logic lab=RNB}
-C {devices/lab_pin.sym} 1980 -200 0 0 {name=l134 sig_type=std_logic lab=P1B}
-C {devices/lab_pin.sym} 2020 -170 0 1 {name=l135 sig_type=std_logic lab=CMC}
-C {devices/lab_pin.sym} 2020 -200 0 1 {name=l136 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1640 -100 0 0 {name=MS5 l=1u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1640 -100 0 0 {name=MS5 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1660 -130 0 1 {name=l137 sig_type=std_logic lab=RPA}
 C {devices/lab_pin.sym} 1620 -100 0 0 {name=l138 sig_type=std_logic lab=P2}
 C {devices/lab_pin.sym} 1660 -70 0 1 {name=l139 sig_type=std_logic lab=VCM}
 C {devices/lab_pin.sym} 1660 -100 0 1 {name=l140 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1760 -100 0 0 {name=MS5B l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1760 -100 0 0 {name=MS5B l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1780 -130 0 1 {name=l141 sig_type=std_logic lab=RPA}
 C {devices/lab_pin.sym} 1740 -100 0 0 {name=l142 sig_type=std_logic lab=P2B}
 C {devices/lab_pin.sym} 1780 -70 0 1 {name=l143 sig_type=std_logic lab=VCM}
 C {devices/lab_pin.sym} 1780 -100 0 1 {name=l144 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1880 -100 0 0 {name=MS6 l=1u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1880 -100 0 0 {name=MS6 l=0.3u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1900 -130 0 1 {name=l145 sig_type=std_logic lab=RPB}
 C {devices/lab_pin.sym} 1860 -100 0 0 {name=l146 sig_type=std_logic lab=P2}
 C {devices/lab_pin.sym} 1900 -70 0 1 {name=l147 sig_type=std_logic lab=VCMB}
 C {devices/lab_pin.sym} 1900 -100 0 1 {name=l148 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 -100 0 0 {name=MS6B l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 2020 -130 0 1 {name=l149 sig_type=std_logic lab=RPB}
-C {devices/lab_pin.sym} 1980 -100 0 0 {name=l150 sig_type=std_logic lab=P2B}
-C {devices/lab_pin.sym} 2020 -70 0 1 {name=l151 sig_type=std_logic lab=VCMB}
-C {devices/lab_pin.sym} 2020 -100 0 1 {name=l152 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1640 0 0 0 {name=MS7 l=1u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1640 0 0 0 {name=MS7 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1660 -30 0 1 {name=l153 sig_type=std_logic lab=RNA}
 C {devices/lab_pin.sym} 1620 0 0 0 {name=l154 sig_type=std_logic lab=P2}
 C {devices/lab_pin.sym} 1660 30 0 1 {name=l155 sig_type=std_logic lab=VCM}
 C {devices/lab_pin.sym} 1660 0 0 1 {name=l156 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1760 0 0 0 {name=MS7B l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1760 0 0 0 {name=MS7B l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1780 -30 0 1 {name=l157 sig_type=std_logic lab=RNA}
 C {devices/lab_pin.sym} 1740 0 0 0 {name=l158 sig_type=std_logic lab=P2B}
 C {devices/lab_pin.sym} 1780 30 0 1 {name=l159 sig_type=std_logic lab=VCM}
 C {devices/lab_pin.sym} 1780 0 0 1 {name=l160 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1880 0 0 0 {name=MS8 l=1u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1880 0 0 0 {name=MS8 l=0.3u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1900 -30 0 1 {name=l161 sig_type=std_logic lab=RNB}
 C {devices/lab_pin.sym} 1860 0 0 0 {name=l162 sig_type=std_logic lab=P2}
 C {devices/lab_pin.sym} 1900 30 0 1 {name=l163 sig_type=std_logic lab=VCMB}
 C {devices/lab_pin.sym} 1900 0 0 1 {name=l164 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 0 0 0 {name=MS8B l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 2020 -30 0 1 {name=l165 sig_type=std_logic lab=RNB}
-C {devices/lab_pin.sym} 1980 0 0 0 {name=l166 sig_type=std_logic lab=P2B}
-C {devices/lab_pin.sym} 2020 30 0 1 {name=l167 sig_type=std_logic lab=VCMB}
-C {devices/lab_pin.sym} 2020 0 0 1 {name=l168 sig_type=std_logic lab=VDD}
