@@ -1,0 +1,101 @@
+Design review
+=============
+
+The plan was reviewed before any circuit existed, against the specification and the plan
+alone. Each finding below was worked through with a concrete case, and the plan was changed
+before design work started. A second reading of the plan added R-1 and R-2. The last column
+names the bench or run that shows each case, and results are in the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-1
+     - A full-scale step opens phase 2 with only Cpout and the Miller path holding ota1's
+       output, so Eq. 1 of the settling model gives 0.36 to 0.55 V per side at the summing
+       node. From VCMX = 0.25 V that is below VSS, where the off NMOS switches leak
+       signal-dependent charge, and a comparison with a long phase 2 carries the same leak.
+     - blocks a requirement
+     - Va(0) budgeted with the real Cpout. The turn-on of integrator 1's phase-2 reference
+       and short switches is slowed (35 to 55 ns gate edges, since 5 to 10 ns still left the
+       node at -0.07 V). The summing node must stay at or above 0 V at every corner.
+     - int1_step from the state extreme, with the rows int1_sum_node_min and
+       int1_step_linearity at every corner
+   * - DR-2
+     - The controller ran with the transistors only in the calibration bench at ss_cold, so
+       the DOUT path into its register, the control buffers and CAL_DONE were never shown at
+       tt or ff_hot.
+     - blocks a requirement
+     - dc_steps starts from a supply ramp and RST_N, runs the co-simulated search, checks
+       CAL_DONE and then applies the DC steps. The other whole-IP benches start with LOAD.
+     - dc_steps at every corner, controller_sim
+   * - DR-3
+     - A search that keeps a bit while the offset still reads positive truncates to the
+       code below, up to one LSB (1.4 mV at ss_cold). In CAL both Cs2 and Cd2 moved onto
+       ota2's virtual ground, so its offset entered at 12 Vos2 instead of 8 Vos2. Six to
+       twenty percent of sets of ten samples then exceed 2 mV.
+     - likely to miss residual_offset
+     - HALF adds one unit source during the search only, so code 16 is exactly zero and the
+       search rounds to nearest. The right plates of Cd2 stay on VCMX in CAL.
+     - calibration (10 samples at ss_cold), controller_sim in both signs
+   * - DR-4
+     - A switch across each Ci, or a supply ramp with Ci discharged, puts ota1's inputs at
+       VCM (0.54 V at ss_cold), where the PMOS pair has no headroom, and each trial loses
+       2 to 8 of its 16 cycles. The calibration bench left no time for power-up.
+     - likely to miss residual_offset
+     - Differential reset (one switch across the inputs, one across the outputs). While
+       RST_N is low INT_RST is held with the VCMX and virtual-ground switches closed, so each
+       Ci starts at VCM - VCMX. RST_N rises 10 us after the supply.
+     - dc_steps and calibration, both from a supply ramp with every capacitor at 0 V
+   * - DR-5
+     - Stability was shown in phase 2 only. In phase 1 ota1 works near unit feedback with
+       Cs2 as load, and a reset switch across Ci would close a loop at unit feedback behind
+       the switch resistance, 29 to 41 degrees for ota1.
+     - risk
+     - The differential reset removes that loop. The loop benches also print the phase-1
+       margins of the differential and CM loops, designed for at least 45 degrees, with the
+       feedback factor computed from the real Cpin.
+     - ota1_loop, ota1_cm_loop, ota2_loop, ota2_cm_loop (phase1_margin_deg)
+   * - DR-6
+     - At 3.5 s a cycle the 512-cycle ramp alone takes 30 minutes, and it started after
+       every other row. Faults, layout checks and builds were not counted.
+     - risk to CI time
+     - The ramp is 270 cycles, the whole-IP speed is timed at ss_cold before lengths are set,
+       rows run longest first and LOAD skips the search where calibration is not measured.
+     - speed bench and the CPU table of the README
+   * - DR-7
+     - The trim range is the unit current over gm1, so it is smallest where gm/Id is
+       largest, at ff and -40 C, a point no locked corner visits.
+     - risk
+     - The unit current is sized for 20 mV at ff and -40 C.
+     - trim_range at every corner, and a crossing run at ff and -40 C
+   * - DR-8
+     - signoff fails a one-sided figure that looks like a missing unit prefix. A model
+       agreement under 0.32 mV against 10 mV would trip it.
+     - minor
+     - model_agreement lists its figure in as_printed once the model agrees that closely.
+     - model_agreement (with the model)
+   * - R-1
+     - The specification binds settling error, ota1 DC gain, ota1 phase margin and CMFB
+       margin after extraction at every corner, but the plan gave the drawn integrator only
+       one extracted row. Wiring could take the CMFB margin from 50 to 35 degrees while the
+       extracted step still settles, and the loop benches break the loop inside the drawn cell.
+     - blocks a requirement
+     - The integrator-1 configuration must hold all four rows at every corner on the
+       extracted netlist. ota1 brings its CMFB loop out as two pins (CMC, CMG), and it will
+       be extracted as a cell of its own so the loop benches run on it.
+     - not built yet (layout), listed in signoff/pending
+   * - R-2
+     - int1_step compares a nominal phase 2 with a long one. Charge that leaks early, when
+       the summing node dips below VSS, is lost in both, so the error reads near zero while a
+       full-scale step comes out short, which is signal-dependent distortion.
+     - blocks a requirement
+     - The step is also held to a summing-node minimum of 0 V and to a full-scale step
+       within 0.1% of a scaled eighth-scale step, at every corner, and later on the extracted
+       netlist.
+     - int1_step rows int1_sum_node_min and int1_step_linearity

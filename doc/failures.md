@@ -22,3 +22,27 @@ In int1_step the full-scale ratio was computed in the first transient and read i
 
 ## Summing node below VSS with 5 to 10 ns reference edges
 With the reference-switch gates of integrator 1 rising in 1 to 2 ns, the summing node fell to -0.13 V in the full-scale step from the state extreme at tt, and with 8 to 12 ns edges it still fell to -0.07 V. The left plate moves 0.8 V, so Cs1 asks for about 60 uA while ota1 slews its output at about 16 V/us, which pulls only about 48 uA through Ci1. The weak devices of the turn-on drivers were lengthened (20 and 24 um) for 35 to 55 ns edges. The summing node then stays above 0.10 V at tt, ss_cold and ff_hot, and the settling error stays near 0.001%.
+
+## Wide single-finger PMOS carried almost no current
+A single-finger PMOS of W = 48 um carried 0.9 uA instead of 34 uA, because the PSP model of the kit breaks down above about 10 um per finger. Every wide device is split with ng so each finger stays at or below 9 um.
+
+## Plain two-stage OTA gave 58 dB at ff_hot
+The NMOS output resistance of the kit is poor at any length, so a plain two-stage OTA reached only about 58 dB at ff_hot. The first-stage NMOS loads are cascoded and the second-stage NMOS has a short channel, whose VGS leaves room for the cascode.
+
+## Cascode bias with a zero-current state
+The cascode gate was made from VBP and VBP through a cascode on VBC, which has a state with no current, and ota2 landed in it at ss_cold. The cascode gate now comes from the diode stack of the IB pin.
+
+## CMFB replica missed the output common mode by 90 mV
+At ff_hot the CMFB transconductor sat at 0.95 V VDS against 0.2 V for its replica, so VCMB did not match and the output common mode was 90 mV off. A cascode on the transconductor brings the error under 16 mV.
+
+## Loop benches fell into an all-off operating point
+Giving CMC its DC level through 1 Tohm failed, because gate and off-switch leakage won and the OTA latched. DC servos with an inductor and a behavioural source made the operating point fall back to a transient one that found an all-off state. The benches close the DC loops resistively (10 Gohm feedback, 100 Mohm to VCMX and on CMC) and use .nodeset.
+
+## Common-mode injections leaked between copies
+All double-injection copies ran in one .ac, and the 1 A common-mode injection of one copy reached the others through their shared 100 ohm host nodes. Each copy now has its own host sources. The common-mode phase referenced at 10 Hz also came out 360 degrees off, so the bench reads the principal phase at crossover.
+
+## CMFB switch charge lifted the output common mode
+Charge injection from long NMOS switches on CMC lifted the output common mode in phase 2 at ff_hot by 70 mV in ota1 and 150 mV in ota2 (25 fF caps). Small NMOS-only switches are used at CMC and VCMB, matched small transmission gates at VCM and the outputs, and ota2's caps were raised to 50 fF.
+
+## Input-pair offset above 0.5 mV
+With a 28 um pair the offset sigma was 0.52 to 0.54 mV, since the loads add gm_L/gm1 = 0.93 of their own. The pair is now 36 um, giving 0.43 to 0.48 mV in 80 samples.
