@@ -14,8 +14,8 @@ array set fixed {
   vdac       -0.8
   vo_previous 0.24
 }
-set cpin_values {0.1e-12 0.3e-12 0.4e-12}
-set cpout_values {0.25e-12 0.5e-12}
+set cpin_values {0.1e-12 0.3e-12 0.5e-12}   ;# 0.47 pF measured on ota1 at tt
+set cpout_values {0.1e-12 0.25e-12 0.5e-12}
 set i0_values [lmap ua {4 5 6 7 8 9 10 12 14 16 20} {expr {$ua * 1e-6}}]
 set von_values {0.04 0.06 0.08 0.1 0.12 0.15 0.2 0.25 0.3}
 

@@ -77,7 +77,7 @@ C {devices/lab_pin.sym} 260 -370 0 1 {name=l33 sig_type=std_logic lab=TAIL}
 C {devices/lab_pin.sym} 220 -340 0 0 {name=l34 sig_type=std_logic lab=INN}
 C {devices/lab_pin.sym} 260 -310 0 1 {name=l35 sig_type=std_logic lab=TRP}
 C {devices/lab_pin.sym} 260 -340 0 1 {name=l36 sig_type=std_logic lab=VDD}
-T {Sized at the chosen point of doc/ota1_sweep.md (I0 8 uA, von 120 mV, gm1 67 uS). At tt the pair
+T {Sized at the chosen point of the settling sweep, make sweep (I0 8 uA, von 100 mV, gm1 80 uS, Cpin 0.5 pF). At tt the pair
 runs 3.8 uA each with gm1 71 uS. 79 um2 each keeps the pair offset sigma at 0.35 mV, at a Cpin of 0.47 pF.
 Bodies on VDD lift the sources, which gives the drains more room at ss_cold.} 0 -290 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 40 -180 0 0 {name=MCP l=0.5u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -133,7 +133,7 @@ C {devices/lab_pin.sym} 560 -130 0 1 {name=l70 sig_type=std_logic lab=ZP}
 C {sg13g2_pr/cap_cmim.sym} 760 -160 0 0 {name=CCN model=cap_cmim w=18.2e-6 l=18.2e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 760 -190 0 1 {name=l71 sig_type=std_logic lab=TRP}
 C {devices/lab_pin.sym} 760 -130 0 1 {name=l72 sig_type=std_logic lab=ZN}
-T {Cc 0.5 pF as at the chosen sweep point (gm1/Cc 21 MHz, I0/Cc 16 V/us).
+T {Cc 0.5 pF as at the chosen sweep point (gm1/Cc 25 MHz, I0/Cc 16 V/us).
 Bottom plates face the driven side.} 500 -110 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 560 -20 0 0 {name=RZP w=0.5e-6 l=9.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 560 -50 0 1 {name=l73 sig_type=std_logic lab=ZP}

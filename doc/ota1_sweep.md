@@ -9,27 +9,27 @@ Every point is a full-scale step. The input is held at +0.8 V and the DAC level 
 | Parameter | Value |
 |---|---|
 | Cs1, Ci1, Cs2 | 0.75, 3.00, 0.20 pF |
-| Cpin | 0.10, 0.30, 0.40 pF |
-| Cpout | 0.25, 0.50 pF |
+| Cpin | 0.10, 0.30, 0.50 pF |
+| Cpout | 0.10, 0.25, 0.50 pF |
 | Cc | 0.50 pF |
 | A0 | 66 dB |
 | Usable time of each phase | 180 ns |
 
-When the integrating phase opens, Eq. 1 puts the summing node at 0.76 to 1.11 V (0.38 to 0.56 V per side). Every point of the grid therefore starts by slewing, and a point is in the fast region when it also ends in linear settling. Points still slewing at the end of the phase are marked (s).
+When the integrating phase opens, Eq. 1 puts the summing node at 0.71 to 1.27 V (0.36 to 0.63 V per side). Every point of the grid therefore starts by slewing, and a point is in the fast region when it also ends in linear settling. Points still slewing at the end of the phase are marked (s).
 
 ## Error at the end of the integrating phase (%)
 
 | I0 (uA), von | 40 mV | 60 mV | 80 mV | 100 mV | 120 mV | 150 mV | 200 mV | 250 mV | 300 mV |
 |---|---|---|---|---|---|---|---|---|---|
-| 4 | 3.38 | 5.7 | 8.04 | 10.4 | 12.7 | 16.3 | 22.2 | 28.1 | 34 |
-| 5 | 0.00303 | 0.053 | 0.241 | 0.627 | 1.23 | 2.51 | 5.45 | 9.14 | 13.3 |
-| 6 | <0.001 | <0.001 | 0.00721 | 0.0379 | 0.118 | 0.386 | 1.34 | 2.97 | 5.23 |
-| 7 | <0.001 | <0.001 | <0.001 | 0.00229 | 0.0114 | 0.0594 | 0.329 | 0.967 | 2.05 |
-| 8 | <0.001 | <0.001 | <0.001 | <0.001 | 0.0011 | 0.00914 | 0.0809 | 0.315 | 0.805 |
-| 9 | <0.001 | <0.001 | <0.001 | <0.001 | <0.001 | 0.00141 | 0.0199 | 0.102 | 0.316 |
-| 10 | <0.001 | <0.001 | <0.001 | <0.001 | <0.001 | <0.001 | 0.00488 | 0.0333 | 0.124 |
-| 12 | <0.001 | <0.001 | <0.001 | <0.001 | <0.001 | <0.001 | <0.001 | 0.00384 | 0.0207 |
-| 14 | <0.001 | <0.001 | <0.001 | <0.001 | <0.001 | <0.001 | <0.001 | <0.001 | 0.00365 |
+| 4 | 45.4 (s) | 45.8 (s) | 46 (s) | 46.1 (s) | 46.2 (s) | 46.3 | 48.6 | 52.6 | 57.4 |
+| 5 | 0.148 | 0.714 | 1.7 | 3 | 4.53 | 7.13 | 11.9 | 17.1 | 22.5 |
+| 6 | <0.001 | 0.00664 | 0.0509 | 0.181 | 0.437 | 1.1 | 2.93 | 5.57 | 8.83 |
+| 7 | <0.001 | <0.001 | 0.00152 | 0.0109 | 0.0421 | 0.169 | 0.721 | 1.81 | 3.46 |
+| 8 | <0.001 | <0.001 | <0.001 | <0.001 | 0.00406 | 0.026 | 0.177 | 0.59 | 1.36 |
+| 9 | <0.001 | <0.001 | <0.001 | <0.001 | <0.001 | 0.004 | 0.0435 | 0.192 | 0.533 |
+| 10 | <0.001 | <0.001 | <0.001 | <0.001 | <0.001 | <0.001 | 0.0107 | 0.0624 | 0.209 |
+| 12 | <0.001 | <0.001 | <0.001 | <0.001 | <0.001 | <0.001 | <0.001 | 0.00661 | 0.0322 |
+| 14 | <0.001 | <0.001 | <0.001 | <0.001 | <0.001 | <0.001 | <0.001 | <0.001 | 0.00535 |
 | 16 | <0.001 | <0.001 | <0.001 | <0.001 | <0.001 | <0.001 | <0.001 | <0.001 | <0.001 |
 | 20 | <0.001 | <0.001 | <0.001 | <0.001 | <0.001 | <0.001 | <0.001 | <0.001 | <0.001 |
 
@@ -37,17 +37,17 @@ When the integrating phase opens, Eq. 1 puts the summing node at 0.76 to 1.11 V 
 
 | I0 (uA), von | 40 mV | 60 mV | 80 mV | 100 mV | 120 mV | 150 mV | 200 mV | 250 mV | 300 mV |
 |---|---|---|---|---|---|---|---|---|---|
-| 4 | 203 | 219 | 236 | 254 | 273 | 302 | 353 | 406 | 460 |
-| 5 | 162 | 175 | 189 | 204 | 219 | 242 | 283 | 325 | 368 |
-| 6 | 135 | 146 | 158 | 170 | 182 | 202 | 235 | 271 | 307 |
-| 7 | 116 | 125 | 135 | 145 | 156 | 173 | 202 | 232 | 263 |
-| 8 | 101 | 109 | 118 | 127 | 137 | 151 | 177 | 203 | 230 |
-| 9 | 90 | 97 | 105 | 113 | 121 | 134 | 157 | 180 | 205 |
-| 10 | 81 | 88 | 95 | 102 | 109 | 121 | 141 | 162 | 184 |
-| 12 | 68 | 73 | 79 | 85 | 91 | 101 | 118 | 135 | 153 |
-| 14 | 58 | 63 | 68 | 73 | 78 | 86 | 101 | 116 | 132 |
-| 16 | 51 | 55 | 59 | 64 | 68 | 76 | 88 | 101 | 115 |
-| 20 | 41 | 44 | 47 | 51 | 55 | 60 | 71 | 81 | 92 |
+| 4 | 228 | 244 | 261 | 280 | 298 | 328 | 378 | 431 | 485 |
+| 5 | 182 | 195 | 209 | 224 | 239 | 262 | 303 | 345 | 388 |
+| 6 | 152 | 163 | 174 | 186 | 199 | 218 | 252 | 287 | 324 |
+| 7 | 130 | 139 | 149 | 160 | 170 | 187 | 216 | 246 | 277 |
+| 8 | 114 | 122 | 131 | 140 | 149 | 164 | 189 | 216 | 243 |
+| 9 | 101 | 108 | 116 | 124 | 133 | 146 | 168 | 192 | 216 |
+| 10 | 91 | 98 | 105 | 112 | 119 | 131 | 151 | 172 | 194 |
+| 12 | 76 | 81 | 87 | 93 | 99 | 109 | 126 | 144 | 162 |
+| 14 | 65 | 70 | 75 | 80 | 85 | 94 | 108 | 123 | 139 |
+| 16 | 57 | 61 | 65 | 70 | 75 | 82 | 95 | 108 | 121 |
+| 20 | 46 | 49 | 52 | 56 | 60 | 66 | 76 | 86 | 97 |
 
 ## Chosen point
 
@@ -62,12 +62,12 @@ At that I0 we take the largest von that still passes. It gives the lowest gm1 an
 | Figure | Value |
 |---|---|
 | I0 | 8 uA |
-| von | 120 mV |
-| gm1 = I0/von | 67 uS |
-| gm1/(2 pi Cc) | 21.2 MHz |
+| von | 100 mV |
+| gm1 = I0/von | 80 uS |
+| gm1/(2 pi Cc) | 25.5 MHz |
 | Slew rate I0/Cc | 16.0 V/us |
-| Error at the end of the integrating phase | 0.0011% |
+| Error at the end of the integrating phase | <0.001% |
 | Error after the sampling phase | <0.001% |
-| Time to 0.1% | 137 ns of 180 ns |
+| Time to 0.1% | 140 ns of 180 ns |
 
 The error falls exponentially with time, so the step from 0.1% to 0.05% alone is worth only a few nanoseconds. This is why the time to 0.1% is bounded as well. The model leaves out the slowed edge of the phase-2d drivers, slewing of the second stage and its non-dominant pole, and the spread of Cc and gm1 over the corners, all of which lengthen the settling. The transistor figure comes from the int1_step bench.
