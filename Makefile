@@ -8,7 +8,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CORNER   ?= tt
 RAMP_RUN := build/signoff/hebdel.sim.ramp/spec/ramp/$(CORNER)
 
-.PHONY: all deps netlists test ramp signoff clean
+.PHONY: all deps netlists test ramp speed signoff clean
 
 all: netlists rtl
 
@@ -35,6 +35,11 @@ test: netlists rtl test-tcl test-rtl
 ramp: deps netlists rtl
 	signoff sim signoff/hebdel.toml ramp --corner $(CORNER)
 	tclsh scripts/plot_ramp.tcl $(RAMP_RUN)/density.txt build/plots/ramp_$(CORNER).png
+
+# SIMULATION SPEED
+# Twenty cycles of the whole IP at ss_cold, which sets the lengths and time limits of the benches.
+speed: netlists rtl
+	bash -c 'time signoff sim signoff/hebdel.toml speed --corner ss_cold'
 
 # SIGN-OFF
 signoff: netlists rtl

@@ -15,6 +15,11 @@ rvrefp vrefp_host vrefp 100
 bvrefn vrefn_host 0 v = v(vdd)*(0.5 - 0.4/{vdd})
 rvrefn vrefn_host vrefn 100
 
+* Pad and package capacitance of the host-driven pins.
+cpad_vcm vcm 0 1p
+cpad_vrefp vrefp 0 1p
+cpad_vrefn vrefn 0 1p
+
 * BIAS
 * 5 uA into the pin with 10 Mohm across the source.
 bibias 0 ibias i = 5u*v(vdd)/{vdd}

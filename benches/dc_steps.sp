@@ -42,7 +42,7 @@ set num_threads=1
 let tcyc = 390.625e-9
 let t_rstn = 31*tcyc + tcyc/4
 save v(dout) v(inp) v(inn) v(vrefp) v(vrefn) v(cal_done)
-tran 48.828125e-9 123.046875e-6
+tran 48.828125e-9 123.046875e-6 0 1e-9
 
 * CALIBRATION
 meas tran t_done when v(cal_done)=0.5 rise=1

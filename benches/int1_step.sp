@@ -16,6 +16,9 @@ hebdel integrator 1 full-scale step from the integrator-state extreme
 .param t_hold = {7.25*tcyc}
 .param u_step = 1
 
+* Settling to 0.001% needs a tighter tolerance than the whole-IP benches use.
+.options reltol=1e-4
+
 * CLOCK HELD LOW AFTER THE STEP CYCLE
 * The board clock is replaced: CLK runs until 7 cycles and stays low from there.
 vgate clk_gate 0 pwl(0 1 {t_hold} 1 {t_hold + 1n} 0)

@@ -36,9 +36,7 @@ cdone cal_done 0 50f
 set num_threads=1
 save v(dout) v(cal_done)
 tran 1e-9 7.8125e-6
-meas tran ones integ v(dout) from=3.90625e-6 to=7.8125e-6
-
-
+meas tran t_done when v(cal_done)=0.5 rise=1
 rusage cputime
 .endc
 .end

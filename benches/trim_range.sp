@@ -34,6 +34,8 @@ cdout dout 0 50f
 
 .control
 set num_threads=1
+let offset_code0_mv = 0
+let offset_code31_mv = 0
 save v(xcore.out1p) v(xcore.out1n)
 foreach code 0 31
   if $code = 0
@@ -47,12 +49,14 @@ foreach code 0 31
   meas tran v_a find vout at=2.6417e-6
   meas tran v_b find vout at=8.8917e-6
   if $code = 0
-    let offset_code0_mv = 1000*(v_b - v_a)/(16*0.25)
+    let const.offset_code0_mv = 1000*(v_b - v_a)/(16*0.25)
   else
-    let offset_code31_mv = 1000*(v_b - v_a)/(16*0.25)
+    let const.offset_code31_mv = 1000*(v_b - v_a)/(16*0.25)
   end
 end
-let range_mv = min(abs(offset_code0_mv), abs(offset_code31_mv))
+let range_mv = min(abs(const.offset_code0_mv), abs(const.offset_code31_mv))
+let offset_code0_mv = const.offset_code0_mv
+let offset_code31_mv = const.offset_code31_mv
 print offset_code0_mv offset_code31_mv range_mv
 .endc
 .end

@@ -3,13 +3,14 @@
 .subckt hebdel_bias VDD VSS IBIAS VCMX IB1 IB2 IBT
 * BIAS MIRRORS
 * IBIAS is 5 uA into the pin. Each block takes its current into its own IB pin,
-* from PMOS units of 0.5 uA (2 um / 2 um fingers).
+* from PMOS units of 0.5 uA (2 um / 2 um fingers). The trim DAC takes 0.75 uA (3 um / 2 um),
+* so its unit is 47 nA and the range near 29 mV at tt.
 xmbn0 IBIAS IBIAS VSS VSS sg13_lv_nmos w=10u l=2u ng=5 m=1
 xmbn1 PBIAS IBIAS VSS VSS sg13_lv_nmos w=10u l=2u ng=5 m=1
 xmbp0 PBIAS PBIAS VDD VDD sg13_lv_pmos w=20u l=2u ng=10 m=1
 xmbp1 IB1 PBIAS VDD VDD sg13_lv_pmos w=10u l=2u ng=5 m=1
 xmbp2 IB2 PBIAS VDD VDD sg13_lv_pmos w=4u l=2u ng=2 m=1
-xmbp3 IBT PBIAS VDD VDD sg13_lv_pmos w=4u l=2u ng=2 m=1
+xmbp3 IBT PBIAS VDD VDD sg13_lv_pmos w=3u l=2u ng=1 m=1
 
 * VCMX DIVIDER
 * 0.21 VDD for the OTA inputs, 5 uA at 1.2 V. The cap holds it through the switching.

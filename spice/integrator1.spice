@@ -98,6 +98,9 @@ xci_n12 SN OUTN cap_cmim w=12.86u l=12.86u m=1
 xmrs_in SP RST SN VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1
 xmrs_on OUTP RST OUTN VSS sg13_lv_nmos w=4u l=0.5u ng=1 m=1
 xmrs_op OUTP RSTB OUTN VDD sg13_lv_pmos w=8u l=0.5u ng=2 m=1
+* The first-stage outputs are shorted too, so a large offset or trim current cannot
+* saturate the OTA in reset and set each Ci to a wrong common-mode charge.
+xmrs_tr TRP RST TRN VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1
 
 * WIRE LOADS
 * Estimates for the drawn array: bottom plates and routing.

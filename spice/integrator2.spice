@@ -6,7 +6,7 @@
 + P1 P1B P2 P2B P1D P1DB P2D P2DB D DB CAL CALB RST RSTB
 
 * SECOND OTA
-* Its trim nodes stay open.
+* Its trim nodes carry no trim current; they are shorted in reset.
 xota VDD VSS SN SP OUTP OUTN VCM IB P1 P1B P2 P2B CMC CMC TRP TRN ota2
 
 * INPUT SAMPLING
@@ -70,6 +70,9 @@ xci_n4 SN OUTN cap_cmim w=8.11u l=8.11u m=1
 xmrs_in SP RST SN VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 xmrs_on OUTP RST OUTN VSS sg13_lv_nmos w=2u l=0.5u ng=1 m=1
 xmrs_op OUTP RSTB OUTN VDD sg13_lv_pmos w=4u l=0.5u ng=1 m=1
+* The first-stage outputs are shorted too, so a large offset or trim current cannot
+* saturate the OTA in reset and set each Ci to a wrong common-mode charge.
+xmrs_tr TRP RST TRN VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 
 * WIRE LOADS
 xwl_lsp LSP VSS cparasitic c=10f

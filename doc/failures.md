@@ -46,3 +46,27 @@ Charge injection from long NMOS switches on CMC lifted the output common mode in
 
 ## Input-pair offset above 0.5 mV
 With a 28 um pair the offset sigma was 0.52 to 0.54 mV, since the loads add gm_L/gm1 = 0.93 of their own. The pair is now 36 um, giving 0.43 to 0.48 mV in 80 samples.
+
+## Comparator wrong at -1 mV
+The StrongARM drove the NAND SR latch directly, and the input load of the latch changes with its state, so at tt a -1 mV input was read as positive. Inverters now buffer the StrongARM outputs.
+
+## Comparator outputs drooping together
+With larger latch devices both StrongARM outputs drooped to 0.45 to 0.54 V before parting and tripped both buffers. A stronger PMOS latch pair, a starved tail and buffers that trip at 0.26 to 0.36 V fixed it.
+
+## Comparator offset of 2.7 mV from the latch
+The first sizing gave an offset sigma of 2.7 mV, mostly from the latch devices. A 0.3/2 um tail (pair in weak inversion), a 12/1 um input pair and 3/1 um latch NMOS bring it to 1.6 mV in 20 samples at ss_cold.
+
+## Delayed phase fell only 0.23 ns before the other phase rose
+At ff_hot P2D fell 0.23 ns before P1 rose, because the NOR of the non-overlap latch fed back directly. A weak pull-up stack in the NOR delays only the start of each phase, giving 1.2 to 1.8 ns.
+
+## Bootstrapped switch resistance spread
+The NMOS alone spread 30% in on-resistance at ss_cold through the body effect. A 1 um PMOS helper overshot to 31% at ff and 1.08 V, and a 0.5 um helper keeps the spread at 17% or less.
+
+## Trim DAC half step and unit current
+The HALF step read 0.95 units at ff_hot because the NMOS dump leaked about 2 nA, so the dump is a PMOS. The unit current was 8.7% high at ss from the VDS difference across a weakly inverted 2/4 um NMOS mirror, so the mirror is 0.5/10 um and within 0.3%.
+
+## Whole-IP simulation three times slower than planned
+Twenty cycles of the whole IP at ss_cold took 181 s of CPU with reltol = 1e-4, about 9 s a cycle against the 3 s the plan assumed, which would put dc_steps at 47 minutes a corner. With reltol = 1e-3 the same run took 97 s.
+
+## Timestep collapse at a clock edge in the ramp
+The ramp bench stopped with "Timestep too small" at a rising CLK edge (at cycles 96.5, 110.5, 168.5 or 248.5 depending on the options), with the trouble node at VCM or VREFP. It happened with reltol = 1e-3 and 1e-4, with trapezoidal integration, with pad capacitance on the reference pins and with separate thresholds on the controller's non-clock inputs. The deck wrote its output every 49 ns and so let ngspice take steps of up to 49 ns. A step limit of 1 ns, which the decks that write every 1 ns already had, carried the ramp through at tt. The cause inside the step control was not found.
