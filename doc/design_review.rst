@@ -73,7 +73,8 @@ names the bench or run that shows each case, and results are in the README.
        largest, at ff and -40 C, a point no locked corner visits.
      - risk
      - The unit current is sized for 20 mV at ff and -40 C.
-     - trim_range at every corner, and a crossing run at ff and -40 C
+     - trim_range at every corner; the crossing run at ff and -40 C is not made yet and is
+       listed in signoff/pending
    * - DR-8
      - signoff fails a one-sided figure that looks like a missing unit prefix. A model
        agreement under 0.32 mV against 10 mV would trip it.

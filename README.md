@@ -45,7 +45,36 @@ ngspice, with junction areas and estimated wire loads. No layout is extracted ye
 figure comes from a model. Each figure names the bench and corner that made it, in the runs
 listed under it. `signoff/pending` lists every row that is not met or not built.
 
-RESULTS_TABLE
+All figures below come from one run, the `signoff run signoff/hebdel.toml` that `.ci/run`
+made on a clean clone of commit ead0c07. Corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V,
+-40 C, wcs passives) and ff_hot (ff, 1.32 V, 85 C, bcs passives), and "worst" is the worst
+of the corners or samples listed.
+
+| Row | Limit | Worst | At | Bench | Status |
+|---|---|---|---|---|---|
+| Ramp tracking, density against a slow ramp | at most 2% | 0.54% | tt | ramp | met |
+| DC density error at +0.5 and -0.5 FS, after the co-simulated search | at most 2% | 0.39% | every corner | dc_steps | met |
+| Residual offset after calibration, 10 mismatch samples | at most 2 mV | 1.40 mV | ss_cold | calibration | met |
+| Offset before trim, 10 mismatch samples | reported | 0.09 to 0.91 mV | ss_cold | calibration | reported |
+| Trim range, smaller direction | at least 20 mV | 21.6 mV (26.4 tt, 30.3 ff_hot) | ss_cold | trim_range | met |
+| Power of the whole modulator | at most 0.70 mW | 0.174 mW | tt | power | met |
+| Integrator-1 settling error, full-scale step from the state extreme | at most 0.1% | 0.00098% | ss_cold | int1_step | met |
+| First OTA DC gain | at least 60 dB | 68.5 dB | ss_cold | ota1_loop | met |
+| First OTA phase margin, phase 2 (phase 1) | at least 55 deg | 66.6 deg (62.6) | ff_hot | ota1_loop | met |
+| First OTA CMFB margin, phase 2 (phase 1) | at least 45 deg | 71.3 deg (67.6) | ff_hot | ota1_cm_loop | met |
+| Second OTA phase margin, phase 2 (phase 1) | at least 55 deg | 74.1 deg (67.3) | ff_hot | ota2_loop | met |
+| Second OTA CMFB margin, phase 2 (phase 1) | at least 45 deg | 60.6 deg (54.9) | ff_hot | ota2_cm_loop | met |
+| Controller bench, failed checks, cycles to CAL_DONE, unknown outputs | 0, 96, 0 | 0, 94, 0 | logic | controller_sim | met |
+| Summing node of integrator 1, lowest (project row) | at least 0 V | 0.018 V | ss_cold | int1_step | met |
+| Full-scale against eighth-scale step (project row) | at most 0.1% | 0.37% | ff_hot | int1_step | missed |
+| SNDR at -6 dBFS, on the model | at least 72 dB | | | sndr_model | not built |
+| Model against transistors | at most 10 mV | | | model_agreement | not built |
+| Controller flow: route violations, slow and fast slack | 0, 0 ns, 0 ns | | | controller_flow | not built |
+
+The phase-1 margins are printed beside each loop row and are held at 45 degrees by design.
+The controller bench runs the controller around a behavioural pair of integrators and the
+comparator sign, so it does not yet run around the modulator model. The co-simulated
+controller draws no power in ngspice, so the power figure leaves it out.
 
 ## Tools
 
@@ -65,16 +94,36 @@ make test     # builds the netlists and the controller, runs the Tcl and Icarus 
 ```
 
 `make ramp` leaves the plot in `build/plots/ramp_tt.png`. `make signoff` runs the whole
-sign-off, which takes about CI_MINUTES minutes on 8 cores, and `.ci/run` is what CI runs.
+sign-off, which took 36 minutes on 8 cores in the run above, and `.ci/run` is what CI runs.
 `make sweep` reruns the first-OTA settling sweep that writes `doc/ota1_sweep.md`.
 
 ![Density against input, ramp at tt](doc/ramp_tt.png)
 
-RAMP_CAPTION
+The plot comes from the ramp bench at tt on the schematic in the sign-off run above (`make ramp`
+makes the same run and plot), with the density
+at each cycle set against the input 33 cycles earlier (31 for the filter, 2 for the loop).
 
 ## Simulation time
 
-CPU_TABLE
+Twenty cycles of the whole IP at ss_cold (`make speed`) take 97 s of CPU with the
+configuration's reltol of 1e-3 and 181 s with 1e-4, so about 4.8 s a cycle, which set the
+bench lengths and time limits. The table gives the CPU time of each run in the sign-off run
+above, one thread a run.
+
+| Bench | Cycles | Runs | CPU per run |
+|---|---|---|---|
+| dc_steps | 315 | 3 corners | 26 to 27 min |
+| ramp | 270 | tt | 23 min |
+| calibration | 150 | 10 samples at ss_cold | 12 min |
+| power | 48 | tt | 4 min |
+| trim_range | 2 x 24 | 3 corners | 3 min |
+| int1_step | 2 x 13 | 3 corners | 1.3 min |
+| ota1_loop, ota1_cm_loop, ota2_loop, ota2_cm_loop | .ac | 3 corners each | seconds |
+| controller_sim | Icarus | once | seconds |
+| Planted fault (ota1_loop again at 3 corners) | .ac | 3 | seconds |
+
+The whole sign-off used 236 CPU minutes and 36 minutes of wall time on 8 cores, over the
+30-minute aim, mostly in the ten calibration samples and the three dc_steps corners.
 
 ## Files
 

@@ -21,7 +21,7 @@ The test generator changed the input on the row at the start of each cycle and s
 In int1_step the full-scale ratio was computed in the first transient and read in the second, but a `let` vector lives in the plot of its run and is gone once the next `tran` makes a new plot. The deck keeps it in the const plot.
 
 ## Summing node below VSS with 5 to 10 ns reference edges
-With the reference-switch gates of integrator 1 rising in 1 to 2 ns, the summing node fell to -0.13 V in the full-scale step from the state extreme at tt, and with 8 to 12 ns edges it still fell to -0.07 V. The left plate moves 0.8 V, so Cs1 asks for about 60 uA while ota1 slews its output at about 16 V/us, which pulls only about 48 uA through Ci1. The weak devices of the turn-on drivers were lengthened (20 and 24 um) for 35 to 55 ns edges. The summing node then stays above 0.10 V at tt, ss_cold and ff_hot, and the settling error stays near 0.001%.
+With the reference-switch gates of integrator 1 rising in 1 to 2 ns, the summing node fell to -0.13 V in the full-scale step from the state extreme at tt, and with 8 to 12 ns edges it still fell to -0.07 V. The left plate moves 0.8 V, so Cs1 asks for about 60 uA while ota1 slews its output at about 16 V/us, which pulls only about 48 uA through Ci1. The weak devices of the turn-on drivers were lengthened (20 and 24 um) for 35 to 55 ns edges. In the sign-off run the summing node then stays at or above 0.018 V (ss_cold, 0.11 V at tt and ff_hot), and the settling error stays near 0.001%.
 
 ## Wide single-finger PMOS carried almost no current
 A single-finger PMOS of W = 48 um carried 0.9 uA instead of 34 uA, because the PSP model of the kit breaks down above about 10 um per finger. Every wide device is split with ng so each finger stays at or below 9 um.
@@ -67,6 +67,12 @@ The HALF step read 0.95 units at ff_hot because the NMOS dump leaked about 2 nA,
 
 ## Whole-IP simulation three times slower than planned
 Twenty cycles of the whole IP at ss_cold took 181 s of CPU with reltol = 1e-4, about 9 s a cycle against the 3 s the plan assumed, which would put dc_steps at 47 minutes a corner. With reltol = 1e-3 the same run took 97 s.
+
+## Summing nodes ran away after reset at a large trim code
+In trim_range at code 0 the summing nodes of integrator 1 rose to 0.73 and then 1.1 V after the reset was released, and the drift read -20 mV where a positive offset was expected. During reset the inputs of ota1 were tied to VCMX and its outputs to each other, but 1.4 uA of trim current still drove the first stage into saturation, the output common mode left VCM and each Ci took a wrong common-mode charge. Once the CMFB pulled the outputs back, the summing nodes followed through Ci1 above the range of the PMOS pair, which then held them there. A reset switch across the first-stage outputs (TRP, TRN) of each OTA fixed it, and the drift became linear at 9.7 mV a cycle.
+
+## Trim range too wide
+With 1 uA into the trim DAC the range read 39 mV at tt, about 1.4 times what 31 Iu / gm1 gives (62 nA, 71 uS), so one code step was 2.5 mV and the search would round to 1.25 mV. The DAC now takes 0.75 uA, for 26.4 mV at tt and 21.6 mV at ss_cold (LSB 1.4 mV).
 
 ## Timestep collapse at a clock edge in the ramp
 The ramp bench stopped with "Timestep too small" at a rising CLK edge (at cycles 96.5, 110.5, 168.5 or 248.5 depending on the options), with the trouble node at VCM or VREFP. It happened with reltol = 1e-3 and 1e-4, with trapezoidal integration, with pad capacitance on the reference pins and with separate thresholds on the controller's non-clock inputs. The deck wrote its output every 49 ns and so let ngspice take steps of up to 49 ns. A step limit of 1 ns, which the decks that write every 1 ns already had, carried the ramp through at tt. The cause inside the step control was not found.
