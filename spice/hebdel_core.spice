@@ -4,7 +4,7 @@
 * BIAS MIRRORS
 * IBIAS is 5 uA into the pin. Each block takes its current into its own IB pin,
 * from PMOS units of 0.5 uA (2 um / 2 um fingers). The trim DAC takes 0.75 uA (3 um / 2 um),
-* so its unit is 47 nA and the range near 29 mV at tt.
+* so its unit is 47 nA and the range 26 mV at tt and 22 mV at ss_cold.
 xmbn0 IBIAS IBIAS VSS VSS sg13_lv_nmos w=10u l=2u ng=5 m=1
 xmbn1 PBIAS IBIAS VSS VSS sg13_lv_nmos w=10u l=2u ng=5 m=1
 xmbp0 PBIAS PBIAS VDD VDD sg13_lv_pmos w=20u l=2u ng=10 m=1
