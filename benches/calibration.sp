@@ -7,11 +7,7 @@ hebdel offset calibration: power-up, co-simulated search, MEAS drift
 * before trim. Both include switch charge injection.
 
 .include board.inc
-.include ../spice/integrator1.spice
-.include ../spice/integrator2.spice
-.include ../spice/hebdel_core.spice
-.include ../spice/cal_cosim.spice
-.include ../spice/hebdel.spice
+.include ip.inc
 .param t_ramp = 2u
 .param t_rstn = {31*tcyc + tcyc/4}
 .param t_meas = {127*tcyc + tcyc/4}

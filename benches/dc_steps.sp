@@ -4,11 +4,7 @@ hebdel dc steps: power-up, co-simulated search, then +0.5 and -0.5 of full scale
 * and -0.5 FS after it. DOUT is read 20 ns before each falling CLK edge.
 
 .include board.inc
-.include ../spice/integrator1.spice
-.include ../spice/integrator2.spice
-.include ../spice/hebdel_core.spice
-.include ../spice/cal_cosim.spice
-.include ../spice/hebdel.spice
+.include ip.inc
 .param t_ramp = 2u
 .param t_rstn = {31*tcyc + tcyc/4}
 .param t_step = {222*tcyc}

@@ -66,7 +66,6 @@ c2n out2n 0 20f
 
 .control
 set num_threads=1
-let tcyc = 390.625e-9
 let ratio_full = 0
 save v(out1p) v(out1n) v(xint1.sp) v(xint1.sn) v(inp) v(inn) v(vrefp) v(vrefn)
 foreach ustep 1 -0.75
