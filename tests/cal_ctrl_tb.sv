@@ -208,9 +208,25 @@ module cal_ctrl_tb;
   endtask
 
   // MEAS
+  // MEAS changes mid-cycle; the reset that follows must come on the third edge, with CAL
+  // equal to the new MEAS level, HALF low and the final code.
+  task automatic meas_edge(logic level, string name, logic [4:0] code);
+    int latency;
+
+    #150 meas = level;
+    latency = 0;
+    do begin
+      @(posedge clk);
+      #2 latency++;
+    end while (int_rst !== 1'b1 && latency < 10);
+    if (latency != 3)
+      fail($sformatf("MEAS: %s reset on edge %0d after MEAS went %b, expected 3", name, latency, level));
+    if ({cal, half, trim, cal_done} !== {level, 1'b0, code, 1'b1})
+      fail($sformatf("MEAS: %s reset cycle has cal %b half %b trim %b", name, cal, half, trim));
+  endtask
+
   task automatic meas_case(real offset_mv);
     logic [4:0] code;
-    int latency;
     real drift_mv, residual_mv;
 
     search_case(offset_mv);
@@ -218,16 +234,7 @@ module cal_ctrl_tb;
     residual_mv = equivalent_input(offset_mv, code, 1'b0);
 
     @(posedge clk);
-    #150 meas = 1'b1;
-    latency = 0;
-    do begin
-      @(posedge clk);
-      #2 latency++;
-    end while (int_rst !== 1'b1 && latency < 10);
-    if (latency != 3)
-      fail($sformatf("MEAS: monitor reset on edge %0d after MEAS rose, expected 3", latency));
-    if ({cal, half, trim, cal_done} !== {1'b1, 1'b0, code, 1'b1})
-      fail($sformatf("MEAS: monitor reset cycle has cal %b half %b trim %b", cal, half, trim));
+    meas_edge(1'b1, "monitor", code);
 
     repeat (16) begin
       @(posedge clk);
@@ -240,16 +247,7 @@ module cal_ctrl_tb;
     if (drift_mv - residual_mv > 1e-6 || residual_mv - drift_mv > 1e-6)
       fail($sformatf("MEAS: drift reads %0.4f mV, residual is %0.4f mV", drift_mv, residual_mv));
 
-    #150 meas = 1'b0;
-    latency = 0;
-    do begin
-      @(posedge clk);
-      #2 latency++;
-    end while (int_rst !== 1'b1 && latency < 10);
-    if (latency != 3)
-      fail($sformatf("MEAS: exit reset on edge %0d after MEAS fell, expected 3", latency));
-    if ({cal, half, trim, cal_done} !== {1'b0, 1'b0, code, 1'b1})
-      fail($sformatf("MEAS: exit cycle has cal %b half %b trim %b", cal, half, trim));
+    meas_edge(1'b0, "exit", code);
     repeat (5) begin
       @(posedge clk);
       #2;
