@@ -8,7 +8,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CORNER   ?= tt
 RAMP_RUN := build/signoff/hebdel.sim.ramp/spec/ramp/$(CORNER)
 
-.PHONY: all deps netlists test ramp speed signoff clean
+.PHONY: all deps netlists test ramp speed signoff crossings clean
 
 all: netlists rtl
 
@@ -47,3 +47,8 @@ signoff: netlists rtl
 
 clean:
 	rm -rf build
+
+# CORNER CROSSINGS
+# One short bench of each block at the crossings of the specified ranges, outside CI.
+crossings: netlists rtl
+	tclsh scripts/crossings.tcl doc/crossings.md 6

@@ -36,7 +36,9 @@ cdone cal_done 0 50f
 
 .control
 set num_threads=1
+set numdgt=9
 let tcyc = 390.625e-9
+let t_rstn = 31*tcyc + tcyc/4
 save v(xdut.xcore.out1p) v(xdut.xcore.out1n) v(xdut.ctl_rst) v(cal_done)
 + v(xdut.ctl_t4) v(xdut.ctl_t3) v(xdut.ctl_t2) v(xdut.ctl_t1) v(xdut.ctl_t0)
 tran 1e-9 58.59375e-6
@@ -44,14 +46,12 @@ let vout = v(xdut.xcore.out1p) - v(xdut.xcore.out1n)
 
 * SEARCH
 meas tran t_done when v(cal_done)=0.5 rise=1
-let cal_done_cycles = (t_done - 31*tcyc - tcyc/4)/tcyc
+let cal_done_cycles = (t_done - t_rstn)/tcyc
 meas tran t_first when v(xdut.ctl_rst)=0.5 fall=1
 let t_a = t_first + tcyc/4
 let t_b = t_first + 16.25*tcyc
-meas tran v_first_a find vout at=$&t_a
-meas tran v_first_b find vout at=$&t_b
-let offset_signed_before_mv = 1000*(v_first_b - v_first_a)/(16*0.25)
-let offset_before_trim_mv = abs(offset_signed_before_mv)
+meas tran first_start find vout at=$&t_a
+meas tran first_end find vout at=$&t_b
 
 * TRIM CODE
 meas tran b4 find v(xdut.ctl_t4) at=$&t_done
@@ -65,13 +65,15 @@ let trim_code = 16*(b4 gt 0.5) + 8*(b3 gt 0.5) + 4*(b2 gt 0.5) + 2*(b1 gt 0.5) +
 meas tran t_meas_rst when v(xdut.ctl_rst)=0.5 fall=last
 let t_a = t_meas_rst + tcyc/4
 let t_b = t_meas_rst + 16.25*tcyc
-meas tran v_res_a find vout at=$&t_a
-meas tran v_res_b find vout at=$&t_b
-let residual_signed_mv = 1000*(v_res_b - v_res_a)/(16*0.25)
-let residual_offset_mv = abs(residual_signed_mv)
+meas tran residual_start find vout at=$&t_a
+meas tran residual_end find vout at=$&t_b
 if t_meas_rst lt t_done
   echo Error: no integrator reset followed MEAS
 end
-print cal_done_cycles trim_code offset_signed_before_mv offset_before_trim_mv residual_signed_mv residual_offset_mv
+print cal_done_cycles trim_code
+echo "first_start = $&first_start"
+echo "first_end = $&first_end"
+echo "residual_start = $&residual_start"
+echo "residual_end = $&residual_end"
 .endc
 .end

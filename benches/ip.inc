@@ -1,5 +1,5 @@
 * The whole IP, for the decks that run it from its pins.
-.include ../spice/integrator1.spice
+.include ../spice/stage1.spice
 .include ../spice/integrator2.spice
 .include ../spice/hebdel_core.spice
 .include ../spice/cal_cosim.spice

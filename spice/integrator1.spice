@@ -1,44 +1,23 @@
-* First integrator of the hebdel modulator
+* First integrator of the hebdel modulator, exactly as drawn
 * Cs1 = 0.75 pF (3 units of 0.25 pF), Ci1 = 3.0 pF (12 units), bottom-plate sampling,
 * one capacitor for input and feedback DAC. Unit cap_cmim 12.86 um square is 0.25 pF.
+* The switch gates are driven from stage1. ota1's inputs (GP, GN) and its CMFB loop
+* (CMC, CMG) come out apart from the summing nodes (SP, SN), so the loop benches can
+* break both loops on this cell.
 
-.subckt integrator1 VDD VSS INP INN VREFP VREFN VCMX VCM IB OUTP OUTN
-+ P1 P1B P2 P2B P1D P1DB P2D P2DB D DB CAL CALB RST RSTB TRP TRN
+.subckt integrator1 VDD VSS INP INN VREFP VREFN VCMX VCM IB OUTP OUTN SP SN GP GN CMC CMG
++ P1 P1B P2 P2B CKIN CKINB SHORT GRP_P GRP_N GRN_P GRN_N GVC GVG RST RSTB TRP TRN
 
 * FIRST OTA
 * The summing node of the INP branch (SP) drives the inverting input, so OUTP follows INP.
-xota VDD VSS SN SP OUTP OUTN VCM IB P1 P1B P2 P2B CMC CMC TRP TRN ota1
+xota VDD VSS GN GP OUTP OUTN VCM IB P1 P1B P2 P2B CMC CMG TRP TRN ota1
 
 * INPUT SAMPLING
 * Bootstrapped, since no transmission gate conducts near mid-supply at ss and -40 C.
-* CAL holds them open and shorts both left plates to VREFN instead.
-xgin_ck CKIN P1D CALB VDD VSS sg13g2_and2_1
-xgin_ckb CKINB P1D CALB VDD VSS sg13g2_nand2_1
 xsw_inp VDD VSS CKIN CKINB INP LPP bootswitch
 xsw_inn VDD VSS CKIN CKINB INN LPN bootswitch
-xgsh SHORT P1D CAL VDD VSS sg13g2_and2_1
 xmsh_p LPP SHORT VREFN VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1
 xmsh_n LPN SHORT VREFN VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1
-
-* FEEDBACK DAC GATING
-* D high puts VREFP on the INP branch in phase 2. In CAL both branches go to VREFN.
-xgrp_p ONRP_P P2D CALB D VDD VSS sg13g2_and3_1
-xgrp_n ONRP_N P2D CALB DB VDD VSS sg13g2_and3_1
-xgrn_p OFFRN_P CAL DB P2D VDD VSS sg13g2_o21ai_1
-xgrn_n OFFRN_N CAL D P2D VDD VSS sg13g2_o21ai_1
-
-* SLOW TURN-ON DRIVERS
-* The reference switches close on a 35 to 55 ns gate edge so that ota1, which slews at
-* about 16 V/us, follows the left-plate step and the summing node stays above VSS.
-* Edges of 5 to 10 ns left it at -0.13 to -0.07 V. They open at full speed.
-xdrp_pu_p GRP_P ONRP_P VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 m=1
-xdrp_pd_p GRP_P ONRP_P VSS VSS sg13_lv_nmos w=0.15u l=24u ng=1 m=1
-xdrp_pu_n GRP_N ONRP_N VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 m=1
-xdrp_pd_n GRP_N ONRP_N VSS VSS sg13_lv_nmos w=0.15u l=24u ng=1 m=1
-xdrn_pu_p GRN_P OFFRN_P VDD VDD sg13_lv_pmos w=0.15u l=20u ng=1 m=1
-xdrn_pd_p GRN_P OFFRN_P VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
-xdrn_pu_n GRN_N OFFRN_N VDD VDD sg13_lv_pmos w=0.15u l=20u ng=1 m=1
-xdrn_pd_n GRN_N OFFRN_N VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 
 * REFERENCE SWITCHES
 * Single devices, 0.4 V inside the rails at 1.08 V. Near 500 ohm at ss and -40 C.
@@ -58,8 +37,6 @@ xcs_n3 RPN LPN cap_cmim w=12.86u l=12.86u m=1
 
 * RIGHT-PLATE SWITCHES
 * VCMX in phase 1, summing node in phase 2, both in reset so each Ci starts at VCM - VCMX.
-xgvc GVC P1 RST VDD VSS sg13g2_or2_1
-xgvg GVG P2 RST VDD VSS sg13g2_or2_1
 xmvc_p RPP GVC VCMX VSS sg13_lv_nmos w=2u l=0.13u ng=1 m=1
 xmvc_n RPN GVC VCMX VSS sg13_lv_nmos w=2u l=0.13u ng=1 m=1
 xmvg_p RPP GVG SP VSS sg13_lv_nmos w=2u l=0.13u ng=1 m=1
@@ -101,15 +78,8 @@ xmrs_op OUTP RSTB OUTN VDD sg13_lv_pmos w=8u l=0.5u ng=2 m=1
 * The first-stage outputs are shorted too, so a large offset or trim current cannot
 * saturate the OTA in reset and set each Ci to a wrong common-mode charge.
 xmrs_tr TRP RST TRN VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1
-
-* WIRE LOADS
-* Estimates for the drawn array: bottom plates and routing.
-xwl_lpp LPP VSS cparasitic c=40f
-xwl_lpn LPN VSS cparasitic c=40f
-xwl_rpp RPP VSS cparasitic c=10f
-xwl_rpn RPN VSS cparasitic c=10f
-xwl_sp SP VSS cparasitic c=15f
-xwl_sn SN VSS cparasitic c=15f
-xwl_op OUTP VSS cparasitic c=120f
-xwl_on OUTN VSS cparasitic c=120f
+* At power-up Ci1 can lift the summing nodes to 0.6 to 0.9 V, which turns off the PMOS
+* pair and the NMOS switches to VCMX together. These PMOS switches conduct there.
+xmrh_p SP RSTB VCMX VDD sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+xmrh_n SN RSTB VCMX VDD sg13_lv_pmos w=1u l=0.13u ng=1 m=1
 .ends integrator1

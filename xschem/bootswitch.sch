@@ -54,12 +54,12 @@ C {devices/lab_pin.sym} 620 430 0 1 {name=l21 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 620 400 0 1 {name=l22 sig_type=std_logic lab=TOP}
 T {charges TOP to VDD while GATE is low. Its well sits on TOP, which is the highest node when boosted} 660 380 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 0 0 0 {name=M6 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 0 0 0 {name=M6 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1220 -30 0 1 {name=l23 sig_type=std_logic lab=GATE}
 C {devices/lab_pin.sym} 1180 0 0 0 {name=l24 sig_type=std_logic lab=TOPGATE}
 C {devices/lab_pin.sym} 1220 30 0 1 {name=l25 sig_type=std_logic lab=TOP}
 C {devices/lab_pin.sym} 1220 0 0 1 {name=l26 sig_type=std_logic lab=TOP}
-T {connects TOP to GATE. Its gate follows BOTTOM, so VSG stays near VDD} 1260 -20 0 0 0.2 0.2 {}
+T {connects TOP to GATE. Its gate follows BOTTOM, so VSG stays near VDD. Weak on purpose: the gate rises over a few ns, so OUT catches up with IN before the full boost and VGS stays under the highest supply} 1260 -20 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 200 0 0 {name=M7 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1220 170 0 1 {name=l27 sig_type=std_logic lab=VDD}

@@ -115,12 +115,12 @@ C {devices/lab_pin.sym} 720 -480 0 0 {name=l58 sig_type=std_logic lab=VBP}
 C {devices/lab_pin.sym} 760 -450 0 1 {name=l59 sig_type=std_logic lab=OUTN}
 C {devices/lab_pin.sym} 760 -480 0 1 {name=l60 sig_type=std_logic lab=VDD}
 T {30 uA, 12 x MPB, so stage 2 slews faster than I0/Cc into the phase-2 load} 500 -430 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 540 -340 0 0 {name=M2P l=0.3u w=3.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 540 -340 0 0 {name=M2P l=0.3u w=7u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 560 -370 0 1 {name=l61 sig_type=std_logic lab=OUTP}
 C {devices/lab_pin.sym} 520 -340 0 0 {name=l62 sig_type=std_logic lab=TRN}
 C {devices/lab_pin.sym} 560 -310 0 1 {name=l63 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 560 -340 0 1 {name=l64 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 740 -340 0 0 {name=M2N l=0.3u w=3.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 740 -340 0 0 {name=M2N l=0.3u w=7u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 760 -370 0 1 {name=l65 sig_type=std_logic lab=OUTN}
 C {devices/lab_pin.sym} 720 -340 0 0 {name=l66 sig_type=std_logic lab=TRP}
 C {devices/lab_pin.sym} 760 -310 0 1 {name=l67 sig_type=std_logic lab=VSS}

@@ -20,14 +20,14 @@ C {devices/ipin.sym} -300 220 0 0 {name=p9 lab=HALF}
 C {devices/iopin.sym} -300 260 0 0 {name=p10 lab=IOP}
 C {devices/iopin.sym} -300 300 0 0 {name=p11 lab=ION}
 
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 l=10u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 l=20u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 sig_type=std_logic lab=IB}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=IB}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l3 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=VSS}
 T {long and narrow, so the mirror holds 0.3% at 0.2 V of VDS difference. IB sits at 0.45 to 0.53 V, which leaves the core mirror saturated} 60 -20 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=M2 l=10u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=M2 l=20u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 170 0 1 {name=l5 sig_type=std_logic lab=BIASP}
 C {devices/lab_pin.sym} -20 200 0 0 {name=l6 sig_type=std_logic lab=IB}
 C {devices/lab_pin.sym} 20 230 0 1 {name=l7 sig_type=std_logic lab=VSS}
@@ -238,3 +238,15 @@ C {devices/lab_pin.sym} 2080 1200 0 0 {name=l130 sig_type=std_logic lab=HALF}
 C {devices/lab_pin.sym} 2120 1230 0 1 {name=l131 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 2120 1200 0 1 {name=l132 sig_type=std_logic lab=VSS}
 T {minimum inverter} 2160 1180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2500 0 0 0 {name=M34 l=20u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2520 -30 0 1 {name=l141 sig_type=std_logic lab=IOP}
+C {devices/lab_pin.sym} 2480 0 0 0 {name=l142 sig_type=std_logic lab=IB}
+C {devices/lab_pin.sym} 2520 30 0 1 {name=l143 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2520 0 0 1 {name=l144 sig_type=std_logic lab=VSS}
+T {sinks the sixteen units that a mid code puts on each side, so the DAC adds no common-mode current to ota1's first stage} 2560 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2500 200 0 0 {name=M35 l=20u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2520 170 0 1 {name=l145 sig_type=std_logic lab=ION}
+C {devices/lab_pin.sym} 2480 200 0 0 {name=l146 sig_type=std_logic lab=IB}
+C {devices/lab_pin.sym} 2520 230 0 1 {name=l147 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2520 200 0 1 {name=l148 sig_type=std_logic lab=VSS}
+T {matches M34} 2560 180 0 0 0.2 0.2 {}
