@@ -8,7 +8,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CORNER   ?= tt
 RAMP_RUN := build/signoff/hebdel.sim.ramp/spec/ramp/$(CORNER)
 
-.PHONY: all deps netlists test ramp speed signoff crossings clean
+.PHONY: all deps netlists subckts layout layout-png test ramp speed signoff crossings calibration-codes clean
 
 all: netlists rtl
 
@@ -26,6 +26,37 @@ build/xschem/%.spice: xschem/%.sch
 	@mkdir -p $(@D) $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o $(@D) $<
 	@test -s $@
+
+# SUBCIRCUIT COPIES
+# The netlists with their .subckt and .ends lines restored, for decks that include them.
+SUBCKTS := $(CELLS:%=build/xschem/sub/%.spice)
+subckts: $(SUBCKTS)
+
+build/xschem/sub/%.spice: build/xschem/%.spice
+	@mkdir -p $(@D)
+	sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends$$/.ends/' $< > $@
+
+# LAYOUT
+# Magic in batch, from a clean folder: a cell that is already on disk would be loaded and drawn over.
+MAGIC := timeout 300 magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUT := build/layout/ota1.mag build/layout/bootswitch.mag build/layout/integrator1.mag
+
+layout: $(LAYOUT)
+
+build/layout/ota1.mag: layout/ota1.tcl layout/procs.tcl build/xschem/ota1.spice
+	rm -rf build/layout && mkdir -p build/layout
+	cd build/layout && $(MAGIC) ../../layout/ota1.tcl </dev/null
+	@test -s $@
+
+build/layout/bootswitch.mag build/layout/integrator1.mag &: layout/integrator1.tcl layout/procs.tcl build/layout/ota1.mag build/xschem/bootswitch.spice
+	rm -f build/layout/bootswitch.mag build/layout/integrator1.mag
+	cd build/layout && $(MAGIC) ../../layout/integrator1.tcl </dev/null
+	@test -s build/layout/bootswitch.mag && test -s build/layout/integrator1.mag
+
+layout-png: doc/integrator1_layout.png
+
+doc/integrator1_layout.png: scripts/layout_png.tcl $(LAYOUT)
+	tclsh scripts/layout_png.tcl integrator1 $@
 
 # TESTS
 test: netlists rtl test-tcl test-rtl
@@ -52,3 +83,8 @@ clean:
 # One short bench of each block at the crossings of the specified ranges, outside CI.
 crossings: netlists rtl
 	tclsh scripts/crossings.tcl doc/crossings.md 6
+
+# CALIBRATION CODES
+# Chosen against nearest trim code for every sample of the last sign-off run.
+calibration-codes:
+	tclsh scripts/calibration_codes.tcl build/signoff/hebdel/spec doc/calibration_codes.md

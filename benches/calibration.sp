@@ -1,5 +1,5 @@
 hebdel offset calibration: power-up, co-simulated search, MEAS drift
-* The supply ramps over 2 us with every capacitor at 0 V, RST_N rises 10 us later and
+* The supply ramps over 2 us with every capacitor at 0 V, RST_N rises 5 us later and
 * the controller searches the trim code. MEAS then rises, the controller resets the
 * integrators once more and holds the input short with HALF low. The drift of
 * integrator 1 over 16 cycles, divided by 16 a1, is the residual input-referred offset.
@@ -9,8 +9,8 @@ hebdel offset calibration: power-up, co-simulated search, MEAS drift
 .include board.inc
 .include ip.inc
 .param t_ramp = 2u
-.param t_rstn = {31*tcyc + tcyc/4}
-.param t_meas = {127*tcyc + tcyc/4}
+.param t_rstn = {18*tcyc + tcyc/4}
+.param t_meas = {114*tcyc + tcyc/4}
 
 * INPUT AT MID-SCALE
 rinp inp vcm 1k
@@ -38,10 +38,10 @@ cdone cal_done 0 50f
 set num_threads=1
 set numdgt=9
 let tcyc = 390.625e-9
-let t_rstn = 31*tcyc + tcyc/4
+let t_rstn = 18*tcyc + tcyc/4
 save v(xdut.xcore.out1p) v(xdut.xcore.out1n) v(xdut.ctl_rst) v(cal_done)
 + v(xdut.ctl_t4) v(xdut.ctl_t3) v(xdut.ctl_t2) v(xdut.ctl_t1) v(xdut.ctl_t0)
-tran 1e-9 58.59375e-6
+tran 1e-9 53.515625e-6
 let vout = v(xdut.xcore.out1p) - v(xdut.xcore.out1n)
 
 * SEARCH
@@ -71,9 +71,5 @@ if t_meas_rst lt t_done
   echo Error: no integrator reset followed MEAS
 end
 print cal_done_cycles trim_code
-echo "first_start = $&first_start"
-echo "first_end = $&first_end"
-echo "residual_start = $&residual_start"
-echo "residual_end = $&residual_end"
 .endc
 .end

@@ -1,13 +1,13 @@
 hebdel dc steps: power-up, co-simulated search, then +0.5 and -0.5 of full scale
-* The supply ramps over 2 us with every capacitor at 0 V, RST_N rises 10 us later,
-* and the controller searches the trim code. The input is +0.5 FS until cycle 222
-* and -0.5 FS after it. DOUT is read 20 ns before each falling CLK edge.
+* The supply ramps over 2 us with every capacitor at 0 V, RST_N rises 5 us later,
+* once VCMX has settled to 1 mV, and the controller searches the trim code. The input
+* is +0.5 FS until cycle 178 and -0.5 FS after it. DOUT is read 20 ns before each falling CLK edge.
 
 .include board.inc
 .include ip.inc
 .param t_ramp = 2u
-.param t_rstn = {31*tcyc + tcyc/4}
-.param t_step = {222*tcyc}
+.param t_rstn = {18*tcyc + tcyc/4}
+.param t_step = {178*tcyc}
 
 * INPUT
 * u is the input in units of full scale (0.8 V differential), through 1 kohm per side.
@@ -36,9 +36,9 @@ cdone cal_done 0 50f
 .control
 set num_threads=1
 let tcyc = 390.625e-9
-let t_rstn = 31*tcyc + tcyc/4
+let t_rstn = 18*tcyc + tcyc/4
 save v(dout) v(inp) v(inn) v(vrefp) v(vrefn) v(cal_done)
-tran 48.828125e-9 123.046875e-6 0 1e-9
+tran 48.828125e-9 94.921875e-6 0 1e-9
 
 * CALIBRATION
 meas tran t_done when v(cal_done)=0.5 rise=1
@@ -46,8 +46,8 @@ let cal_done_cycles = (t_done - t_rstn)/tcyc
 print cal_done_cycles
 
 * BITSTREAM
-* Written only if the search finished before the first segment starts at cycle 130.
-if t_done lt 130*tcyc
+* Written only if the search finished before the first segment starts at cycle 116.
+if t_done lt 116*tcyc
   let vin = v(inp) - v(inn)
   let vref = v(vrefp) - v(vrefn)
   let dout = v(dout)

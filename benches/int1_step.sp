@@ -12,7 +12,7 @@ hebdel integrator 1 full-scale step from the integrator-state extreme
 .include ../spice/integrator2.spice
 .include ../spice/hebdel_core.spice
 .param t_ramp = 0.5u
-.param n_rst = 5
+.param n_rst = 12
 .param t_rel = {(n_rst + 0.5)*tcyc + 5n}
 .param t_in = {(n_rst + 3)*tcyc + 20n}
 .param t_dac = {(n_rst + 3.5)*tcyc + 5n}
@@ -72,7 +72,7 @@ c2n out2n 0 20f
 set num_threads=1
 set numdgt=9
 let tcyc = 390.625e-9
-let n_rst = 5
+let n_rst = 12
 let t_check = (n_rst + 0.5)*tcyc
 let t_start = (n_rst + 4)*tcyc - 1e-9
 let t_nom = (n_rst + 4.5)*tcyc - 1e-9
@@ -112,6 +112,12 @@ foreach ustep 1 -0.75 -1
   let step_ideal = 0.25*((vin_s - vin_n) - (vrn - vrp))
   let step_long = v_long - v_start
   if $ustep = 1
+    * Output common mode at the state extreme, with the trim DAC attached
+    meas tran e_p find v(out1p) at=$&t_start
+    meas tran e_n find v(out1n) at=$&t_start
+    meas tran e_c find v(vcm) at=$&t_start
+    let extreme_cm_mv = 1000*((e_p + e_n)/2 - e_c)
+    print extreme_cm_mv
     meas tran sp_min min v(xint1.sp) from=$&t_sum to=$&t_nom
     meas tran sn_min min v(xint1.sn) from=$&t_sum to=$&t_nom
     let sum_node_min_v = min(sp_min, sn_min)

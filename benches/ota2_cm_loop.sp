@@ -8,6 +8,11 @@ hebdel ota2 common-mode feedback loop gain in both phases
 * for the short across the Cs2 left plates, 1 kohm for the Cd2 reference switch. The
 * outputs carry 50 fF each for the comparator input and wiring. The shorted Cs2 left
 * plates get 1 Gohm to VCM for a DC level.
+* The summing nodes get 2 Mohm, about 1/(fs Cs2), to VCMX plus a twenty-second of the
+* differential output. That closes the differential loop at DC with a gain of 11 and
+* keeps the summing-node common mode on VCMX, as the Cs2 refresh does. Resistors across
+* Ci2 fed the output common mode to the input pair, which turned the CMFB record over
+* by 180 degrees at low frequency.
 
 * SUPPLY
 * Every copy has its own VCM, VCMX and phase levels behind 100 ohm, so that no
@@ -44,10 +49,10 @@ cv2wp v2_outp 0 50f
 cv2wn v2_outn 0 50f
 cv2tp v2_trp 0 10f
 cv2tn v2_trn 0 10f
-rv2fp v2_sp v2_outp 10g
-rv2fn v2_sn v2_outn 10g
-rv2gp v2_sp v2_vcmx 100meg
-rv2gn v2_sn v2_vcmx 100meg
+bv2bp v2_bph 0 v = 0.21*v(vdd) + (v(v2_outp) - v(v2_outn))/22
+bv2bn v2_bnh 0 v = 0.21*v(vdd) - (v(v2_outp) - v(v2_outn))/22
+rv2bp v2_bph v2_sp 2meg
+rv2bn v2_bnh v2_sn 2meg
 bv2cm v2_cmh 0 v = v(xv2.vcmb) + 0.5*(v(v2_outp) + v(v2_outn)) - v(v2_vcm)
 rv2cm v2_cmh v2_cmc 100meg
 
@@ -63,8 +68,9 @@ ii2 vdd i2_ib 1u
 ri2ib vdd i2_ib 10meg
 vi2a i2_inn i2_sp 0
 vi2b i2_inp i2_sn 0
-vi2c i2_cmg i2_cmc 0
-ii2c 0 i2_cmc dc 0 ac 1
+vi2f i2_n i2_cmg 0
+vi2r i2_n i2_cmc 0
+ii2c 0 i2_n dc 0 ac 1
 xi2cip i2_sp i2_outp cap_cmim w=8.11u l=8.11u m=4
 xi2cin i2_sn i2_outn cap_cmim w=8.11u l=8.11u m=4
 ri2vgp i2_sp i2_rpp 4k
@@ -82,10 +88,10 @@ ci2wp i2_outp 0 50f
 ci2wn i2_outn 0 50f
 ci2tp i2_trp 0 10f
 ci2tn i2_trn 0 10f
-ri2fp i2_sp i2_outp 10g
-ri2fn i2_sn i2_outn 10g
-ri2gp i2_sp i2_vcmx 100meg
-ri2gn i2_sn i2_vcmx 100meg
+bi2bp i2_bph 0 v = 0.21*v(vdd) + (v(i2_outp) - v(i2_outn))/22
+bi2bn i2_bnh 0 v = 0.21*v(vdd) - (v(i2_outp) - v(i2_outn))/22
+ri2bp i2_bph i2_sp 2meg
+ri2bn i2_bnh i2_sn 2meg
 bi2cm i2_cmh 0 v = v(xi2.vcmb) + 0.5*(v(i2_outp) + v(i2_outn)) - v(i2_vcm)
 ri2cm i2_cmh i2_cmc 100meg
 
@@ -109,10 +115,10 @@ cv1wp v1_outp 0 50f
 cv1wn v1_outn 0 50f
 cv1tp v1_trp 0 10f
 cv1tn v1_trn 0 10f
-rv1fp v1_sp v1_outp 10g
-rv1fn v1_sn v1_outn 10g
-rv1gp v1_sp v1_vcmx 100meg
-rv1gn v1_sn v1_vcmx 100meg
+bv1bp v1_bph 0 v = 0.21*v(vdd) + (v(v1_outp) - v(v1_outn))/22
+bv1bn v1_bnh 0 v = 0.21*v(vdd) - (v(v1_outp) - v(v1_outn))/22
+rv1bp v1_bph v1_sp 2meg
+rv1bn v1_bnh v1_sn 2meg
 bv1cm v1_cmh 0 v = v(xv1.vcmb) + 0.5*(v(v1_outp) + v(v1_outn)) - v(v1_vcm)
 rv1cm v1_cmh v1_cmc 100meg
 
@@ -128,18 +134,19 @@ ii1 vdd i1_ib 1u
 ri1ib vdd i1_ib 10meg
 vi1a i1_inn i1_sp 0
 vi1b i1_inp i1_sn 0
-vi1c i1_cmg i1_cmc 0
-ii1c 0 i1_cmc dc 0 ac 1
+vi1f i1_n i1_cmg 0
+vi1r i1_n i1_cmc 0
+ii1c 0 i1_n dc 0 ac 1
 xi1cip i1_sp i1_outp cap_cmim w=8.11u l=8.11u m=4
 xi1cin i1_sn i1_outn cap_cmim w=8.11u l=8.11u m=4
 ci1wp i1_outp 0 50f
 ci1wn i1_outn 0 50f
 ci1tp i1_trp 0 10f
 ci1tn i1_trn 0 10f
-ri1fp i1_sp i1_outp 10g
-ri1fn i1_sn i1_outn 10g
-ri1gp i1_sp i1_vcmx 100meg
-ri1gn i1_sn i1_vcmx 100meg
+bi1bp i1_bph 0 v = 0.21*v(vdd) + (v(i1_outp) - v(i1_outn))/22
+bi1bn i1_bnh 0 v = 0.21*v(vdd) - (v(i1_outp) - v(i1_outn))/22
+ri1bp i1_bph i1_sp 2meg
+ri1bn i1_bnh i1_sn 2meg
 bi1cm i1_cmh 0 v = v(xi1.vcmb) + 0.5*(v(i1_outp) + v(i1_outn)) - v(i1_vcm)
 ri1cm i1_cmh i1_cmc 100meg
 
@@ -153,32 +160,21 @@ ri1cm i1_cmh i1_cmc 100meg
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(v2_cmc) v(v2_cmg) i(vi2f) i(vi2r) v(v1_cmc) v(v1_cmg) i(vi1f) i(vi1r)
 ac dec 40 10 1g
 
-* PHASE 2
-let tv = -v(v2_cmc)/v(v2_cmg)
-let ifwd = -i(vi2c)
-let ti = (1 - ifwd)/ifwd
-let loop2 = (tv*ti - 1)/(tv + ti + 2)
-let mag2 = db(loop2)
-let ph2 = 180/pi*ph(loop2)
-meas ac f2 when mag2=0 fall=1
-meas ac p2 find ph2 at=f2
-
-* PHASE 1
-let tv = -v(v1_cmc)/v(v1_cmg)
-let ifwd = -i(vi1c)
-let ti = (1 - ifwd)/ifwd
-let loop1 = (tv*ti - 1)/(tv + ti + 2)
-let mag1 = db(loop1)
-let ph1 = 180/pi*ph(loop1)
-meas ac f1 when mag1=0 fall=1
-meas ac p1 find ph1 at=f1
-
-* The phase at crossover is taken in (-360, 0] degrees.
-let pm2 = 180 + p2 - 360*(p2 gt 0)
-let pm1 = 180 + p1 - 360*(p1 gt 0)
-echo "phase_margin_deg = $&pm2"
-echo "phase1_margin_deg = $&pm1"
+* RECORDS
+let vfwd = v(v2_cmg)
+let vret = v(v2_cmc)
+let ifwd = i(vi2f)
+let iret = i(vi2r)
+wrdata phase2.txt vfwd vret ifwd iret
+let vfwd = v(v1_cmg)
+let vret = v(v1_cmc)
+let ifwd = i(vi1f)
+let iret = i(vi1r)
+wrdata phase1.txt vfwd vret ifwd iret
 .endc
 .end

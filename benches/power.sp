@@ -32,12 +32,8 @@ meas tran supply_avg avg p_supply from=6.25e-6 to=18.75e-6
 meas tran refs_avg avg p_refs from=6.25e-6 to=18.75e-6
 meas tran vcm_avg avg p_vcm from=6.25e-6 to=18.75e-6
 meas tran bias_avg avg p_bias from=6.25e-6 to=18.75e-6
-let supply_mw = 1000*supply_avg
-let refs_mw = 1000*refs_avg
-let total_mw = 1000*(supply_avg + refs_avg + vcm_avg + bias_avg)
 if t_done gt 6.25e-6
   echo Error: CAL_DONE rose after the averaging window opened
 end
-print supply_mw refs_mw total_mw
 .endc
 .end

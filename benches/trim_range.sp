@@ -1,11 +1,11 @@
 hebdel trim range: integrator-1 drift at trim codes 0 and 31
 * The analog core runs with the input shorted and feedback off (CAL), as in the search,
 * but with HALF low. After one reset cycle integrator 1 drifts by a1 times the net
-* input-referred offset each cycle. The drift over 16 cycles divided by 16 a1 gives
-* that offset for each code, and the smaller magnitude of the two is the range.
+* input-referred offset each cycle. The post script divides the drift over 16 cycles by
+* 16 a1 for the offset at each code and takes the smaller magnitude of the two as the range.
 
 .include board.inc
-.include ../spice/integrator1.spice
+.include ../spice/stage1.spice
 .include ../spice/integrator2.spice
 .include ../spice/hebdel_core.spice
 .param t_ramp = 1u
@@ -34,8 +34,6 @@ cdout dout 0 50f
 
 .control
 set num_threads=1
-let offset_code0_mv = 0
-let offset_code31_mv = 0
 save v(xcore.out1p) v(xcore.out1n)
 foreach code 0 31
   if $code = 0
@@ -45,18 +43,11 @@ foreach code 0 31
   end
   reset
   tran 1e-9 9.2e-6
+  let trim_code = $code
+  print trim_code
   let vout = v(xcore.out1p) - v(xcore.out1n)
   meas tran v_a find vout at=2.6417e-6
   meas tran v_b find vout at=8.8917e-6
-  if $code = 0
-    let const.offset_code0_mv = 1000*(v_b - v_a)/(16*0.25)
-  else
-    let const.offset_code31_mv = 1000*(v_b - v_a)/(16*0.25)
-  end
 end
-let range_mv = min(abs(const.offset_code0_mv), abs(const.offset_code31_mv))
-let offset_code0_mv = const.offset_code0_mv
-let offset_code31_mv = const.offset_code31_mv
-print offset_code0_mv offset_code31_mv range_mv
 .endc
 .end

@@ -10,8 +10,10 @@ build/cal_cosim.vvp: rtl/cal_ctrl.sv rtl/cal_cosim.sv
 test-rtl:
 	tclsh tests/cal_ctrl_tb.tcl
 
+TCL_TESTS := density values loopgain offset power linearity calibration
+
 test-tcl:
-	tclsh tests/density.test
+	@status=0; for name in $(TCL_TESTS); do tclsh tests/$$name.test || status=1; done; exit $$status
 
 sweep:
 	tclsh scripts/ota1_sweep.tcl

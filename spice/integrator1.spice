@@ -69,6 +69,18 @@ xci_n10 SN OUTN cap_cmim w=12.86u l=12.86u m=1
 xci_n11 SN OUTN cap_cmim w=12.86u l=12.86u m=1
 xci_n12 SN OUTN cap_cmim w=12.86u l=12.86u m=1
 
+* DUMMY CAPACITORS
+* One dummy column at each end of the Cs1 row (2 units) and of the Ci1 array (3 units
+* each), both plates on VSS, as drawn.
+xcd_1 VSS VSS cap_cmim w=12.86u l=12.86u m=1
+xcd_2 VSS VSS cap_cmim w=12.86u l=12.86u m=1
+xcd_3 VSS VSS cap_cmim w=12.86u l=12.86u m=1
+xcd_4 VSS VSS cap_cmim w=12.86u l=12.86u m=1
+xcd_5 VSS VSS cap_cmim w=12.86u l=12.86u m=1
+xcd_6 VSS VSS cap_cmim w=12.86u l=12.86u m=1
+xcd_7 VSS VSS cap_cmim w=12.86u l=12.86u m=1
+xcd_8 VSS VSS cap_cmim w=12.86u l=12.86u m=1
+
 * DIFFERENTIAL RESET
 * One switch across the OTA inputs and one across the outputs. A switch across each Ci
 * would pull the inputs to the output common mode, where the PMOS pair has no headroom.

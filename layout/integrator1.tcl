@@ -1,0 +1,179 @@
+# INTEGRATOR1 LAYOUT
+# bootswitch as a cell, then integrator1 (spice/integrator1.spice) around instances of
+# ota1 and bootswitch. Run by `make layout` in build/layout after ota1.tcl. Above the
+# routing channel: ota1 and the Ci1 array; below it: the Cs1 row, the two input switches
+# and the kit switches, the INP half left of the INN half. Each subcell's pins leave its
+# right side on Metal3 at the heights that its saved labels give. In both capacitor
+# arrays the INP columns join on buses above them and the INN columns on buses below,
+# with a dummy column at each end.
+source [file join [file dirname [info script]] procs.tcl]
+set P sg13_lv_pmos
+set N sg13_lv_nmos
+
+# BOOTSWITCH
+load bootswitch
+select top cell
+box values 0 0 0 0
+reset_routes
+set top [list "mos M7 $P 0.3 0.13 1 TOPGATE CK VDD VDD" "mos M2 $P 0.5 0.13 1 OUT CKB IN VDD" \
+    "mos M5 $P 1 0.13 1 VDD GATE TOP TOP" "mos M6 $P 0.3 0.5 1 TOP TOPGATE GATE TOP" \
+    {cap C1 12.9 TOP BOTTOM}]
+set bot [list "mos M1 $N 1.5 0.5 2 IN GATE OUT VSS" "mos M3 $N 1 0.13 1 IN GATE BOTTOM VSS" \
+    "mos M4 $N 1 0.13 1 BOTTOM CKB VSS VSS" "mos M8 $N 0.5 0.13 1 TOPGATE CK BOTTOM VSS" \
+    "mos M9 $N 0.5 0.13 1 TOPGATE GATE BOTTOM VSS" "mos M10 $N 2 0.13 1 GATE VDD DISCHARGE VSS" \
+    "mos M11 $N 2 0.13 1 DISCHARGE CKB VSS VSS"]
+set pins {VDD VSS CK CKB IN OUT}
+set nets [spec_nets $pins [concat $top $bot]]
+set yc 0.6
+set yt [expr {$yc + [channel [llength $nets]] + 0.6}]
+set xb [row_centred 0 top $bot]
+set xb [expr {max($xb, [row_centred $yt bottom $top])}]
+route $yc $nets [expr {$xb + 1.0}] $pins \
+    [list VSS [expr {-[row_height $bot] - 1.0}] VDD [expr {$yt + [row_height $top] + 1.0}]]
+paint_vias
+select top cell
+puts "bootswitch box [box values]"
+writeall force bootswitch {*}$made
+
+# INTEGRATOR1
+# The labels of a saved cell: {name x y}, in um.
+proc pins_of {cell} {
+    set f [open $cell.mag]
+    set found {}
+    foreach line [split [read $f] \n] {
+        if {[regexp {^rlabel metal3 (-?\d+) (-?\d+) (-?\d+) (-?\d+) \d+ (\S+)$} $line -> x0 y0 x1 y1 name]} {
+            lappend found [list $name [expr {$x1 / 200.0}] [expr {($y0 + $y1) / 400.0}]]
+        }
+    }
+    close $f
+    return $found
+}
+
+# Place a cell with its left side at x, its top at y = 0 (edge top) or its bottom at y
+# (edge bottom); each of its pins, renamed by map, becomes a terminal that leaves its
+# right side within the corridor beside it. Returns the right end of the corridor.
+proc subcell {cell x y edge map} {
+    global PITCH
+    global bbox
+    set bb $bbox($cell)
+    set dx [expr {$x - [lindex $bb 0]}]
+    set dy [expr {$edge eq "top" ? $y - [lindex $bb 3] : $y - [lindex $bb 1]}]
+    box values 0 0 0 0
+    getcell $cell child 0 0 parent ${dx}um ${dy}um
+    select clear
+    set pins [pins_of $cell]
+    set xe [expr {$x + [lindex $bb 2] - [lindex $bb 0]}]
+    set width [expr {$PITCH * [llength $pins] + 0.6}]
+    foreach p $pins {
+        lassign $p name px py
+        set px [expr {$px + $dx}]
+        term [dict get $map $name] [expr {$xe + 0.45}] [expr {$xe + $width}] [expr {$py + $dy}] stub:$px
+    }
+    return [expr {$xe + $width}]
+}
+
+# Unit capacitors in columns, each {kind top bottom} with kind up (joined on buses above),
+# down (buses below) or dummy (plates shorted to VSS below). x0, y0: lower left plate edge.
+proc cap_array {name x0 y0 rows cols} {
+    set h 7.03
+    set pitch 16.46
+    set ya [expr {$y0 + $rows * $pitch - 2.4}]
+    set c 0
+    foreach col $cols {
+        lassign $col kind top bot
+        set cx [expr {$x0 + $h + $c * $pitch}]
+        for {set r 0} {$r < $rows} {incr r} {
+            set cy [expr {$y0 + $h + $r * $pitch}]
+            box values [g [expr {$cx - $h}]]um [g [expr {$cy - $h}]]um [g [expr {$cx - $h}]]um [g [expr {$cy - $h}]]um
+            magic::gencell sg13g2::cap_cmim ${name}_${c}_$r w 12.86 l 12.86
+            made ${name}_${c}_$r
+        }
+        # Plates of a column joined: Metal5 through, TopMetal1 strip across the gaps.
+        switch $kind {
+            up {
+                rect metal5 [expr {$cx - $h}] $y0 [expr {$cx + $h}] [expr {$ya + 2.5}]
+                rect metal6 [expr {$cx - 2}] [expr {$y0 + 1}] [expr {$cx + 2}] [expr {$ya + 6.5}]
+                lappend ups $cx
+                set upnets [list $top $bot]
+            }
+            down {
+                rect metal5 [expr {$cx - $h}] [expr {$y0 - 2.5}] [expr {$cx + $h}] $ya
+                rect metal6 [expr {$cx - 2}] [expr {$y0 - 6.5}] [expr {$cx + 2}] [expr {$ya - 1}]
+                lappend downs $cx
+                set downnets [list $top $bot]
+            }
+            dummy {
+                rect metal5 [expr {$cx - $h}] [expr {$y0 - 3.0}] [expr {$cx + $h}] $ya
+                rect metal6 [expr {$cx - 2}] [expr {$y0 - 3.0}] [expr {$cx + 2}] [expr {$ya - 1}]
+                sq via5 $cx [expr {$y0 - 1.5}] 0.62
+                term VSS [expr {$cx - 6.5}] [expr {$cx + 6.5}] [expr {$y0 - 1.5}] m5 [list $cx $cx $cx]
+            }
+        }
+        incr c
+    }
+    # Buses: Metal5 for the bottom plates next to the array, TopMetal1 beyond it.
+    foreach {xs nets sgn yedge} [list $ups $upnets 1 $ya $downs $downnets -1 $y0] {
+        set xa [expr {[tcl::mathfunc::min {*}$xs] - 2}]
+        set xb [expr {[tcl::mathfunc::max {*}$xs] + 2}]
+        set m5 [expr {$yedge + $sgn * 1.75}]
+        set m6 [expr {$yedge + $sgn * 5.0}]
+        rect metal5 $xa [expr {$m5 - 0.75}] $xb [expr {$m5 + 0.75}]
+        rect metal6 $xa [expr {$m6 - 1.5}] $xb [expr {$m6 + 1.5}]
+        term [lindex $nets 1] [expr {$xa + 0.5}] [expr {$xb - 0.5}] $m5 m5
+        term [lindex $nets 0] [expr {$xa + 1.0}] [expr {$xb - 1.0}] $m6 m6
+    }
+    return [expr {$x0 + [llength $cols] * $pitch - 2.4}]
+}
+
+foreach cell {ota1 bootswitch} {
+    load $cell
+    select top cell
+    set bbox($cell) [box values]
+    puts "$cell [box values]"
+}
+load integrator1
+select top cell
+box values 0 0 0 0
+reset_routes
+
+set pins {VDD VSS INP INN VREFP VREFN VCMX VCM IB OUTP OUTN SP SN GP GN CMC CMG
+    P1 P1B P2 P2B CKIN CKINB SHORT GRP_P GRP_N GRN_P GRN_N GVC GVG RST RSTB TRP TRN}
+set nets [concat $pins {LPP LPN RPP RPN}]
+
+set yc 0.6
+set yt [expr {$yc + [channel [llength $nets]] + 0.6}]
+
+# Above the channel: ota1, then Ci1 as three rows of 4 + 4 columns.
+set x [subcell ota1 0 $yt bottom {VDD VDD VSS VSS INP GN INN GP OUTP OUTP OUTN OUTN VCM VCM
+    IB IB P1 P1 P1B P1B P2 P2 P2B P2B CMC CMC CMG CMG TRP TRP TRN TRN}]
+set d {dummy {} {}}
+set ip {up SP OUTP}
+set in {down SN OUTN}
+set x2 [cap_array ci [expr {$x + 4.0}] [expr {$yt + 6.6}] 3 [list $d $ip $in $ip $in $in $ip $in $ip $d]]
+
+# Below the channel: Cs1 as one row (3 + 3 units), whose upper buses end 0.6 um under
+# the channel, then the two input switches and the kit switches, tops at y = 0.
+set cp {up RPP LPP}
+set cn {down RPN LPN}
+set x1 [cap_array cs 0 -21.2 1 [list $d $cp $cn $cn $cp $cp $cn $d]]
+set x [subcell bootswitch [expr {$x1 + 4.0}] 0 top {VDD VDD VSS VSS CK CKIN CKB CKINB IN INP OUT LPP}]
+set x [subcell bootswitch [expr {$x + 2.0}] 0 top {VDD VDD VSS VSS CK CKIN CKB CKINB IN INN OUT LPN}]
+set switches [list \
+    "mos MSHP $N 1 0.13 1 LPP SHORT VREFN VSS" "mos MRPP $P 4 0.13 2 LPP GRP_P VREFP VDD" \
+    "mos MRNP $N 3 0.13 1 LPP GRN_P VREFN VSS" "mos MVCP $N 2 0.13 1 RPP GVC VCMX VSS" \
+    "mos MVGP $N 2 0.13 1 RPP GVG SP VSS" "mos MRHP $P 1 0.13 1 SP RSTB VCMX VDD" \
+    "mos MRSIN $N 1 0.13 1 SP RST SN VSS" "mos MRSON $N 4 0.5 1 OUTP RST OUTN VSS" \
+    "mos MRSOP $P 4 0.5 2 OUTP RSTB OUTN VDD" "mos MRSTR $N 1 0.13 1 TRP RST TRN VSS" \
+    "mos MRHN $P 1 0.13 1 SN RSTB VCMX VDD" "mos MVGN $N 2 0.13 1 RPN GVG SN VSS" \
+    "mos MVCN $N 2 0.13 1 RPN GVC VCMX VSS" "mos MRNN $N 3 0.13 1 LPN GRN_N VREFN VSS" \
+    "mos MRPN $P 4 0.13 2 LPN GRP_N VREFP VDD" "mos MSHN $N 1 0.13 1 LPN SHORT VREFN VSS"]
+set xr [row [expr {$x + 2.0}] 0 top $switches]
+
+set xe [expr {max($xr, $x2) + 1.0}]
+route $yc $nets $xe $pins
+paint_vias
+select top cell
+puts "integrator1 box [box values]"
+# Devices that the generator shares with ota1 or bootswitch are saved already.
+writeall force integrator1 {*}[lmap c [lsort -unique $made] {expr {[file exists $c.mag] ? [continue] : $c}}]
+quit -noprompt
