@@ -8,6 +8,11 @@
 
 set PITCH 0.6  ;# drop pitch: 0.3 um of metal, 0.3 um of space
 set TRACK 1.5  ;# channel track pitch, wide so that neighbouring nets couple little
+
+# High-impedance nets never get a track next to a switched one, since a clock edge on a
+# neighbouring track steps the CMFB node by tens of mV.
+set QUIET {CMC CMG GP GN SP SN}
+set NOISY {P1 P1B P2 P2B CKIN CKINB SHORT GRP_P GRP_N GRN_P GRN_N GVC GVG RST RSTB}
 set GAP 1.6    ;# between the guard rings of neighbours, so that n-wells stay 0.62 um apart
 
 # One cell's terminals {net xa xb y layer avoid}, drops {x y0 y1}, track extents,
@@ -298,7 +303,7 @@ proc free {x y0 y1} {
 # the rows. Nets in export run to the right side xe, where they are labelled. Track orders
 # are tried until every drop finds a free column.
 proc route {yc nets xe export {rails {}}} {
-    global terms drops tracks TRACK
+    global terms drops tracks TRACK QUIET NOISY
     # Nets used mostly below the channel get the lower tracks.
     foreach net $nets { set score($net) 0.0; set count($net) 0 }
     foreach t $terms {
@@ -312,10 +317,16 @@ proc route {yc nets xe export {rails {}}} {
     for {set attempt 0} {$attempt < 400} {incr attempt} {
         set spread [expr {$attempt == 0 ? 0.0 : 0.1 + $attempt / 200.0}]
         set keyed [lmap net $channel_nets {list [expr {$score($net) / max(1, $count($net)) + $spread * (rand() - 0.5)}] $net}]
+        set sorted [lmap k [lsort -real -index 0 $keyed] {lindex $k 1}]
+        set crowded 0
+        foreach a [lrange $sorted 0 end-1] b [lrange $sorted 1 end] {
+            if {($a in $QUIET && $b in $NOISY) || ($a in $NOISY && $b in $QUIET)} { set crowded 1 }
+        }
+        if {$crowded} { set failed "a quiet net beside a switched one"; continue }
         set i 0
         array unset ty
-        foreach k [lsort -real -index 0 $keyed] {
-            set ty([lindex $k 1]) [g [expr {$yc + 0.45 + $TRACK * $i}]]
+        foreach net $sorted {
+            set ty($net) [g [expr {$yc + 0.45 + $TRACK * $i}]]
             incr i
         }
         dict for {n y} $rails { set ty($n) $y }

@@ -75,4 +75,30 @@ In trim_range at code 0 the summing nodes of integrator 1 rose to 0.73 and then 
 With 1 uA into the trim DAC the range read 39 mV at tt, about 1.4 times what 31 Iu / gm1 gives (62 nA, 71 uS), so one code step was 2.5 mV and the search would round to 1.25 mV. The DAC now takes 0.75 uA, for 26.4 mV at tt and 21.6 mV at ss_cold (LSB 1.4 mV).
 
 ## Timestep collapse at a clock edge in the ramp
-The ramp bench stopped with "Timestep too small" at a rising CLK edge (at cycles 96.5, 110.5, 168.5 or 248.5 depending on the options), with the trouble node at VCM or VREFP. It happened with reltol = 1e-3 and 1e-4, with trapezoidal integration, with pad capacitance on the reference pins and with separate thresholds on the controller's non-clock inputs. The deck wrote its output every 49 ns and so let ngspice take steps of up to 49 ns. A step limit of 1 ns, which the decks that write every 1 ns already had, carried the ramp through at tt. The cause inside the step control was not found.
+The ramp bench stopped with "Timestep too small" at a rising CLK edge (at cycles 96.5, 110.5, 168.5 or 248.5 depending on the options), with the trouble node at VCM or VREFP. A step limit of 1 ns carried it through at the time. After the trim DAC got its common-mode sinks, trim_range died the same way at tt (1.17465 us, 2.8 ns after CLK fell) and at ss_cold, with the 1 ns limit in place.
+
+We traced the trim_range case under gdb with a log of every Newton iterate. While P1D fell, one retry of a rejected 0.24 ns step moved the TOPGATE nodes of integrator 2's bootstrapped switches by about -2300 V in one update. Five iterations later the supply current read 5.7e20 A, and the first invalid operation was a square root of a negative number inside the PSP model of integrator 2's output reset switch. The PSP model of the kit has no voltage limiting, so nothing bounds a Newton update. The OSDI devices evaluate at the last iterate, which ngspice does not restore after a rejected step, so every smaller retry started from NaN until the step reached 1.25e-21 s. The trouble node it names is only the first unknown after the source-driven nodes, so VCM and VREFP were false leads.
+
+Large updates happen in every whole-IP run, at the comparator latch, at stack nodes inside the kit cells and at the bootstrap gates. A larger step limit makes them larger (up to 320 V with none), and a tighter truncation-error control makes them smaller. Every configuration now runs with trtol=1, which cost 4% in the speed bench at ss_cold (reltol 1e-4 cost 90%), and keeps the 1 ns limit. With it the largest update in the failing case was 17 V and trim_range runs through at every corner. The hazard is reduced, not removed, so a new collapse must be read the same way rather than taken at its node name.
+
+## Whole-IP benches ran past their time limits in CI
+The sign-off of the layout work took 47 minutes on this machine, but in CI the ramp did not finish within its 45 minutes at tt and dc_steps not within 60 minutes at ss_cold, about 1.6 to 1.8 times the time measured here. The limits had been set at 1.5 to 2 times a run on an idle machine. The waits after the supply ramp were cut to what the bias needs (VCMX within 1 mV 11 cycles after a 2 us ramp at ss_cold, so RST_N rises at 18 cycles), dc_steps judges two segments of 60 cycles instead of 90, the ramp covers 180 cycles instead of 270, and the limits are about three times the idle run.
+
+## Trim range under 20 mV after the common-mode sinks
+With M34 and M35 taking the sixteen mid-code units from each output, the range at ss_cold fell from 20.65 to 19.5 mV on 0.79 uA. The trim bias was raised to 0.875 uA (3.5 um / 2 um).
+
+## Bootstrapped gate over the supply
+The gate of the input switch reached 1.387 V above OUT at ff_hot, because the gate rose in well under a nanosecond while OUT still lagged IN by up to 0.8 V at the start of tracking. M6, which connects the boost capacitor to the gate, was made weak (0.3 um / 0.5 um). The gate now rises over a few ns, so OUT catches up first, and vgs_max reads 1.20 V at ff_hot, 1.14 V at tt and 1.06 V at ss_cold with the on-resistance and tracking unchanged (bootswitch_ron).
+
+## Power-up latch of ota1 at ss_cold
+With the reset released at 1.37 us after a 0.5 us supply ramp, the summing nodes sat 128 mV above VCMX and the outputs 539 mV above VCM at the release, and the walk to the extreme ended at -0.735 V instead of -0.642 V. Ci1 lifts the summing nodes during the ramp, which turns off the PMOS pair and the NMOS switches to VCMX together. Two PMOS switches from the summing nodes to VCMX, on RSTB, conduct there. With them the same release gives 0.03 mV and 117 mV, and int1_step now holds the reset for 12 cycles and prints both errors before the release.
+
+## Loop benches held the wrong phase levels
+The B-sources that held the phases read `v(VDD)*{2 - phase}`, which ngspice pasted as bare text, so P1 sat at 0.4 V in phase 2 at every corner. The expressions are bracketed. A 100 Mohm path from CMC to VCMB also latched ota1's outputs at VSS at ff_hot, because the CMFB switches leak several nA; CMC now gets VCMB plus the output common-mode error through 3.9 Mohm, close to what the refresh capacitors give on average.
+
+## CMFB loop record turned over by 180 degrees
+Resistors across each Ci fed the output common mode back to the input pair and closed a positive common-mode loop through the tail, so the CMFB record started near +180 degrees. The summing nodes now see VCMX plus 1/22 of the differential output through 520 kohm, about 1/(fs Cs1), which leaves their common mode on VCMX.
+
+## Channel tracks coupled the CMFB node to the clocks
+In the first drawing the routing tracks sat 0.3 um apart, and the extracted integrator 1 showed 25 fF from CMC to GN, 25 fF from CMG to P1 and 30 fF from the left plate of one side to the right plate of the other. In reset the output common mode then sat 144 to 215 mV above VCM, and the small step drifted by 1.5% over a long phase 2. The tracks are now 1.5 um apart, and a high-impedance net never gets a track next to a switched one.
+
