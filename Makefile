@@ -63,17 +63,18 @@ test: netlists rtl test-tcl test-rtl
 
 # MAIN JOB
 # The whole modulator at one corner, then its bitstream density against the input ramp.
-ramp: deps netlists rtl
+ramp: deps netlists rtl layout
 	signoff sim signoff/hebdel.toml ramp --corner $(CORNER)
 	tclsh scripts/plot_ramp.tcl $(RAMP_RUN)/density.txt build/plots/ramp_$(CORNER).png
 
 # SIMULATION SPEED
 # Twenty cycles of the whole IP at ss_cold, which sets the lengths and time limits of the benches.
-speed: netlists rtl
+speed: netlists rtl layout
 	bash -c 'time signoff sim signoff/hebdel.toml speed --corner ss_cold'
 
 # SIGN-OFF
-signoff: netlists rtl
+signoff: netlists rtl layout
+	signoff run signoff/integrator1.toml
 	signoff run signoff/hebdel.toml
 
 clean:
@@ -81,7 +82,7 @@ clean:
 
 # CORNER CROSSINGS
 # One short bench of each block at the crossings of the specified ranges, outside CI.
-crossings: netlists rtl
+crossings: netlists rtl layout
 	tclsh scripts/crossings.tcl doc/crossings.md 6
 
 # CALIBRATION CODES

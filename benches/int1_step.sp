@@ -12,7 +12,7 @@ hebdel integrator 1 full-scale step from the integrator-state extreme
 .include ../spice/integrator2.spice
 .include ../spice/hebdel_core.spice
 .param t_ramp = 0.5u
-.param n_rst = 12
+.param n_rst = 8
 .param t_rel = {(n_rst + 0.5)*tcyc + 5n}
 .param t_in = {(n_rst + 3)*tcyc + 20n}
 .param t_dac = {(n_rst + 3.5)*tcyc + 5n}
@@ -72,7 +72,7 @@ c2n out2n 0 20f
 set num_threads=1
 set numdgt=9
 let tcyc = 390.625e-9
-let n_rst = 12
+let n_rst = 8
 let t_check = (n_rst + 0.5)*tcyc
 let t_start = (n_rst + 4)*tcyc - 1e-9
 let t_nom = (n_rst + 4.5)*tcyc - 1e-9

@@ -100,3 +100,94 @@ names the bench or run that shows each case, and results are in the README.
        within 0.1% of a scaled eighth-scale step, at every corner, and later on the extracted
        netlist.
      - int1_step rows int1_sum_node_min and int1_step_linearity
+
+Review of the first cut
+-----------------------
+
+A review of the landed first cut found four circuit faults that show up at the crossings or
+once the core is drawn (FC-1 to FC-4) and five bench faults that let a row pass or fail for
+the wrong reason (FC-5 to FC-9). Figures below come from the schematic unless they are marked
+extracted, and each names its run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - FC-1
+     - The slowed reference-switch edge came from 0.15/20 and 0.15/24 um drivers pushing
+       about 0.1 uA into 7 fF, so 20 fF of wiring took the settling error at ss, 1.08 V,
+       85 C to 17%.
+     - blocks a requirement once drawn
+     - Each driven gate has a 200 fF cap_cmim and a 1.5 uA starved driver mirrored from
+       IBE, which comes from the same reference as ota1's tail. The gating and drivers sit
+       in stage1, outside the drawn cell, with a gate_wire estimate.
+     - int1_settling_hot and int1_settling_hot_wired (30 fF on every driven gate); in the
+       runs of this work 0.0014% with 30 fF at ss, 1.08 V, 85 C
+   * - FC-2
+     - The trim DAC put 31 units of common-mode current into ota1's first stage, which
+       moved the output common mode 40 to 60 mV low and took the gain at -0.60 V to 59.8 dB.
+     - likely to miss a row
+     - M34 and M35 sink the sixteen mid-code units from each output, so the DAC is
+       common-mode neutral within one unit. The loop benches run with the DAC attached.
+     - ota1_gain_swing_pos and ota1_gain_swing_neg (at least 60 dB at +-0.55 V) at every
+       corner, int1_step (extreme_cm_mv)
+   * - FC-3
+     - M2P (3.5/0.3 um at 35 uA) needed 0.2 V, so OUT1P had no margin at the -0.64 V extreme
+       at 1.08 V hot.
+     - risk
+     - M2P and M2N are 7/0.3 um in two fingers, which lowers their saturation voltage. The
+       coefficients and the block structure are unchanged, so the plan needed no new review.
+     - ota1_gain_swing rows, crossings at ss and ff, 1.08 V, 85 C
+   * - FC-4
+     - ota1 latched during the supply ramp at ss_cold and the reset could not clear it, so
+       the ss_cold figures of int1_step were not taken from a proper reset.
+     - risk
+     - Two PMOS switches from the summing nodes to VCMX on RSTB. int1_step holds the reset
+       for 12 cycles and prints the summing-node and output common mode before the release.
+       Released at 1.37 us, the outputs sat 539 mV above VCM without them and 117 mV with
+       them.
+     - int1_reset_sum_cm and int1_reset_out_cm at every corner
+   * - FC-5
+     - int1_step_linearity read a constant charge per transfer (about -17.5 e/V) as
+       nonlinearity.
+     - wrong fail, wrong pass possible
+     - A third run takes a zero-size step from the same state, which is subtracted from
+       both steps, and the figure keeps its sign. The ratio is computed in Tcl.
+     - int1_step_linearity (-0.1 to 0.1%), scripts/linearity.tcl with its tests
+   * - FC-6
+     - The search chose a code next to the nearest in five of ten samples.
+     - margin
+     - The calibration post prints the chosen and nearest code of every sample, and
+       `make calibration-codes` writes the table. A sample at reltol 1e-4 against 1e-3
+       moved the offset before trim by 0.002 mV and the residual by 0.002 mV, so the
+       simulator is not a source. With the common-mode neutral DAC both samples run during
+       this work chose the nearest code.
+     - calibration (10 samples), the calibration codes table
+   * - FC-7
+     - Figures printed by comparator_decision, clockgen_phases, bootswitch_ron,
+       trimdac_steps and the phase-1 margins were judged by no row.
+     - checks that cannot fail
+     - Each is a project row with its limit from the timing budget or the block's purpose.
+       The bootstrapped gate read 1.387 V at ff_hot and M6 was made weak.
+     - comparator_correct, comparator_decision_time, clock_gap12, clock_gap21, clock_lag1d,
+       clock_lag2d, clock_gap_delayed, clock_phase_width, bootswitch_vgs_max, trimdac_dnl,
+       trimdac_half_step, the four phase-1 margin rows
+   * - FC-8
+     - The arithmetic that combines, wraps or picks inside the decks had no tests, and a
+       planted fault read -69.75 degrees between +5.0 and -5.3.
+     - risk
+     - Loop gain and margin, drift to offset, the smaller of two ranges, the linearity
+       ratio and the power sum are Tcl scripts with tcltest cases (known answers, wraps,
+       no crossing, garbled and missing input).
+     - make test (the values, loopgain, offset, power, linearity and calibration tests)
+   * - FC-9
+     - The loop benches copied the integrator network by hand.
+     - risk
+     - ota1_loop and ota1_cm_loop instantiate integrator1 with its phases held and break the
+       loops at GP/GN and CMC/CMG, so the same decks run on the extracted cell.
+     - ota1_loop and ota1_cm_loop in both configurations

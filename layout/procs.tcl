@@ -120,11 +120,7 @@ proc mos {name type w l nf x y edge d g s b} {
         magic::gencell sg13g2::$type $name w $w l $l nf $nf guard 1 conn_gates 1 \
             viasrc $cov viadrn $cov viagate 100
     }
-    made $name
-    set bb [cellname list property [instance list celldef $name] FIXED_BBOX]
-    if {abs([lindex $bb 2] - $hx) > 0.01 || abs([lindex $bb 3] - $hy) > 0.01} {
-        error "$name: ring $bb, expected $hx $hy"
-    }
+    placed_ring $name $hx $hy
     set xl [expr {$x - 0.55}]
     set xr [expr {$x + $sw + 0.55}]
     if {$narrow} {
@@ -202,11 +198,7 @@ proc res {name w l x y edge r1 r2 b} {
     set cy [g [expr {$edge eq "bottom" ? $y + $hy : $y - $hy}]]
     box values [g [expr {$cx - $hx}]]um [g [expr {$cy - $hy}]]um [g [expr {$cx - $hx}]]um [g [expr {$cy - $hy}]]um
     magic::gencell sg13g2::rppd $name w $w l $l bar 0
-    made $name
-    set bb [cellname list property [instance list celldef $name] FIXED_BBOX]
-    if {abs([lindex $bb 2] - $hx) > 0.01 || abs([lindex $bb 3] - $hy) > 0.01} {
-        error "$name: ring $bb, expected $hx $hy"
-    }
+    placed_ring $name $hx $hy
     set xl [expr {$x - 0.55}]
     set xr [expr {$x + $sw + 0.55}]
     foreach {net dy} [list $r1 1 $r2 -1] {
@@ -286,6 +278,15 @@ proc row_height {specs} {
         set hmax [expr {max($hmax, $hh)}]
     }
     return $hmax
+}
+
+# A generated device is recorded and its guard ring checked against the expected size
+proc placed_ring {name hx hy} {
+    made $name
+    set bb [cellname list property [instance list celldef $name] FIXED_BBOX]
+    if {abs([lindex $bb 2] - $hx) > 0.01 || abs([lindex $bb 3] - $hy) > 0.01} {
+        error "$name: ring $bb, expected $hx $hy"
+    }
 }
 
 # Is column x free from y0 to y1?
