@@ -73,7 +73,7 @@ speed: netlists rtl layout
 	bash -c 'time signoff sim signoff/hebdel.toml speed --corner ss_cold'
 
 # SIGN-OFF
-signoff: netlists rtl layout
+signoff: netlists rtl layout subckts
 	signoff run signoff/integrator1.toml
 	signoff run signoff/hebdel.toml
 
