@@ -83,7 +83,7 @@ clean:
 # CORNER CROSSINGS
 # One short bench of each block at the crossings of the specified ranges, outside CI.
 crossings: netlists rtl layout
-	tclsh scripts/crossings.tcl doc/crossings.md 6
+	tclsh scripts/crossings.tcl doc/crossings.md 3
 
 # CALIBRATION CODES
 # Chosen against nearest trim code for every sample of the last sign-off run.

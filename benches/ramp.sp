@@ -1,6 +1,7 @@
 hebdel slow ramp at typical, started with LOAD
 * The IP starts with a stored trim code (LOAD high, TRIM_IN = 16) and skips the search.
-* The input ramps from -0.62 FS at cycle 0 to +0.62 FS at cycle 180. DOUT is read
+* The input holds -0.62 FS until cycle 45, while the density filter fills, and then
+* ramps to +0.62 FS at cycle 225. DOUT is read
 * 20 ns before each falling CLK edge.
 
 .include board.inc
@@ -9,7 +10,7 @@ hebdel slow ramp at typical, started with LOAD
 .param t_rstn = {8*tcyc + tcyc/4}
 
 * INPUT
-vu u 0 pwl(0 -0.62 {180*tcyc} 0.62)
+vu u 0 pwl(0 -0.62 {45*tcyc} -0.62 {225*tcyc} 0.62)
 binp inp_host 0 v = v(vdd)*(0.5 + 0.4*v(u)/{vdd})
 binn inn_host 0 v = v(vdd)*(0.5 - 0.4*v(u)/{vdd})
 rinp inp_host inp 1k
@@ -22,7 +23,7 @@ set num_threads=1
 let tcyc = 390.625e-9
 let t_rstn = 8*tcyc + tcyc/4
 save v(dout) v(inp) v(inn) v(vrefp) v(vrefn) v(cal_done)
-tran 48.828125e-9 76.953125e-6 0 1e-9
+tran 48.828125e-9 94.140625e-6 0 1e-9
 meas tran t_done when v(cal_done)=0.5 rise=1
 let cal_done_cycles = (t_done - t_rstn)/tcyc
 print cal_done_cycles

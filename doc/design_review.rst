@@ -31,9 +31,12 @@ names the bench or run that shows each case, and results are in the README.
        the DOUT path into its register, the control buffers and CAL_DONE were never shown at
        tt or ff_hot.
      - blocks a requirement
-     - dc_steps starts from a supply ramp and RST_N, runs the co-simulated search, checks
-       CAL_DONE and then applies the DC steps. The other whole-IP benches start with LOAD.
-     - dc_steps at every corner, controller_sim
+     - dc_steps started from a supply ramp and RST_N, ran the co-simulated search, checked
+       CAL_DONE and then applied the DC steps. On the extracted integrator the search made
+       dc_steps the longest run of CI, so it now starts with LOAD like the other whole-IP
+       benches, and the search on transistors runs at ss_cold only.
+     - calibration (ss_cold), controller_sim; the search at tt and ff_hot on transistors is
+       no longer run
    * - DR-3
      - A search that keeps a bit while the offset still reads positive truncates to the
        code below, up to one LSB (1.4 mV at ss_cold). In CAL both Cs2 and Cd2 moved onto

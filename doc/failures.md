@@ -102,3 +102,12 @@ Resistors across each Ci fed the output common mode back to the input pair and c
 ## Channel tracks coupled the CMFB node to the clocks
 In the first drawing the routing tracks sat 0.3 um apart, and the extracted integrator 1 showed 25 fF from CMC to GN, 25 fF from CMG to P1 and 30 fF from the left plate of one side to the right plate of the other. In reset the output common mode then sat 144 to 215 mV above VCM, and the small step drifted by 1.5% over a long phase 2. The tracks are now 1.5 um apart, and a high-impedance net never gets a track next to a switched one.
 
+
+## DC segments shorter than the density window
+dc_steps was cut to two segments of 60 cycles, but the sinc^2 density window spans 63 cycles, so the density script refused both segments and the row gave no value in the CI run. The segments are 85 cycles now, after a start with LOAD.
+
+## Ramp judged over less than its range
+The ramp cut to 180 cycles started at -0.62 FS at cycle 0, so by the time the density filter was full the input had already reached -0.2 FS and the row judged only -0.2 to +0.5 FS. The input now holds -0.62 FS for 45 cycles and then ramps to +0.62 FS over 180 cycles, so the whole span from -0.5 to +0.5 FS is judged.
+
+## Residual offset over 2 mV on the extracted integrator
+With integrator 1 extracted, every offset before trim came out negative (-0.9 to -2.7 mV), and the search chose one or two codes above the nearest in 6 of 10 samples, leaving 2.44 mV in sample 10. On the schematic two samples chose the nearest code (0.33 and 0.28 mV left), and a run at reltol 1e-4 moved the offsets by 0.002 mV. The search and the residual measurement read the same offset differently by about one LSB, which points at a mode-dependent error of the drawn cell, whose routing channel loads the two sides unequally. Not fixed yet.
