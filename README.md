@@ -43,9 +43,10 @@ phase 2 and a few fF of wiring barely move the edge.
 ## Results
 
 Figures come from the sign-off runs that `.ci/run` made on a clean clone of commit dba273c
-(both configurations, 56 minutes on 8 cores), except dc_density, which comes from
-`signoff sim signoff/hebdel.toml dc_steps` on the final benches, since that bench was
-shortened after the run. Integrator 1 (ota1, its bootstrapped switches, capacitor arrays
+(both configurations, 56 minutes on 8 cores). dc_steps and ramp were changed after that
+run (dc_steps starts with LOAD on 85-cycle segments, the ramp holds its start for 45
+cycles), and their reruns on the final benches with `signoff sim` are given where they
+finished. Integrator 1 (ota1, its bootstrapped switches, capacitor arrays
 and switches) is the extracted layout in every row below. Every other block is its
 schematic, so a whole-IP figure is marked "extracted integrator 1". Corners are tt (1.2 V,
 27 C), ss_cold (ss, 1.08 V, -40 C, wcs passives) and ff_hot (ff, 1.32 V, 85 C, bcs
@@ -53,8 +54,8 @@ passives), and "worst" is the worst of the corners or samples listed.
 
 | Row | Limit | Worst | At | Bench | Netlist | Status |
 |---|---|---|---|---|---|---|
-| Ramp tracking, density against a slow ramp | at most 2% | 0.735% | tt | ramp | extracted integrator 1 | met |
-| DC density error at +0.5 and -0.5 FS | at most 2% | DC_WORST | DC_AT | dc_steps | extracted integrator 1 | DC_STATUS |
+| Ramp tracking, density against a slow ramp | at most 2% | 0.735% (before the 45-cycle hold) | tt | ramp | extracted integrator 1 | met |
+| DC density error at +0.5 and -0.5 FS | at most 2% | not measured on the final bench | | dc_steps | extracted integrator 1 | open |
 | Residual offset after calibration, 10 mismatch samples | at most 2 mV | 2.44 mV | ss_cold sample 10 | calibration | extracted integrator 1 | missed |
 | Offset before trim, 10 mismatch samples | reported | -0.91 to -2.69 mV | ss_cold | calibration | extracted integrator 1 | reported |
 | Trim range, smaller direction | at least 20 mV | 20.70 mV (25.8 tt, 29.8 ff_hot) | ss_cold | trim_range | extracted integrator 1 | met |
