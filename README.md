@@ -55,7 +55,7 @@ passives), and "worst" is the worst of the corners or samples listed.
 | Row | Limit | Worst | At | Bench | Netlist | Status |
 |---|---|---|---|---|---|---|
 | Ramp tracking, density against a slow ramp | at most 2% | 0.735% (before the 45-cycle hold) | tt | ramp | extracted integrator 1 | met |
-| DC density error at +0.5 and -0.5 FS | at most 2% | not measured on the final bench | | dc_steps | extracted integrator 1 | open |
+| DC density error at +0.5 and -0.5 FS, stored code (rerun on the final bench) | at most 2% | 0.78% (0.59 tt and ss_cold) | ff_hot | dc_steps | extracted integrator 1 | met |
 | Residual offset after calibration, 10 mismatch samples | at most 2 mV | 2.44 mV | ss_cold sample 10 | calibration | extracted integrator 1 | missed |
 | Offset before trim, 10 mismatch samples | reported | -0.91 to -2.69 mV | ss_cold | calibration | extracted integrator 1 | reported |
 | Trim range, smaller direction | at least 20 mV | 20.70 mV (25.8 tt, 29.8 ff_hot) | ss_cold | trim_range | extracted integrator 1 | met |
@@ -147,8 +147,8 @@ as read from the process table during that run, one thread a run, with all cores
 | Bench | Cycles | Runs | CPU per run |
 |---|---|---|---|
 | dc_steps, with the search | 243 | 3 corners | about 30 min |
-| dc_steps, with LOAD (final) | 199 | 3 corners | not timed in CI |
-| ramp | 197 | tt | under 32 min of wall time |
+| dc_steps, with LOAD (final) | 199 | 3 corners | about 27 min, with 10 runs on 8 cores |
+| ramp (final, with the hold) | 241 | tt | over 33 min with 10 runs on 8 cores |
 | calibration | 137 | 10 samples at ss_cold | 15 to 17 min |
 | int1_step, extracted | 3 x 13 | 5 runs | 5 to 10 min |
 | trim_range, power, loop and leaf-cell benches | | 3 corners | a few minutes or less |
