@@ -54,7 +54,7 @@ passives), and "worst" is the worst of the corners or samples listed.
 
 | Row | Limit | Worst | At | Bench | Netlist | Status |
 |---|---|---|---|---|---|---|
-| Ramp tracking, density against a slow ramp | at most 2% | 0.735% (before the 45-cycle hold) | tt | ramp | extracted integrator 1 | met |
+| Ramp tracking, density against a slow ramp (rerun on the final bench) | at most 2% | 0.632% | tt | ramp | extracted integrator 1 | met |
 | DC density error at +0.5 and -0.5 FS, stored code (rerun on the final bench) | at most 2% | 0.78% (0.59 tt and ss_cold) | ff_hot | dc_steps | extracted integrator 1 | met |
 | Residual offset after calibration, 10 mismatch samples | at most 2 mV | 2.44 mV | ss_cold sample 10 | calibration | extracted integrator 1 | missed |
 | Offset before trim, 10 mismatch samples | reported | -0.91 to -2.69 mV | ss_cold | calibration | extracted integrator 1 | reported |
@@ -132,7 +132,7 @@ in Magic and `make layout-png` redraws the picture.
 
 ![Density against input, ramp at tt](doc/ramp_tt.png)
 
-The plot comes from the ramp bench at tt with integrator 1 extracted, in the CI run above
+The plot comes from the rerun of the final ramp bench at tt with integrator 1 extracted
 (`make ramp` makes the same run and plot), with the density at each cycle set against the
 input 33 cycles earlier (31 for the filter, 2 for the loop).
 
