@@ -1,13 +1,10 @@
 #!/usr/bin/env tclsh
 
+source [file join [file dirname [info script]] values.tcl]
+
 namespace eval density {
   variable length 32
   variable columns {time dout vin vref}
-}
-
-# Plain decimal numbers only, since Tcl also takes NaN and Inf as doubles
-proc density::is_number {value} {
-  regexp {^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$} $value
 }
 
 # TABLE
@@ -34,14 +31,11 @@ proc density::read_table {file_name} {
   set row_number 1
   foreach line [lrange $lines 1 end] {
     incr row_number
-    set fields [regexp -all -inline {\S+} $line]
-    if {[llength $fields] != [llength $names]} {
-      error "$file_name line $row_number: [llength $fields] fields, expected [llength $names]"
-    }
+    set fields [values::fields $file_name $line $row_number [llength $names]]
     set row {}
     foreach index $indices {
       set value [lindex $fields $index]
-      if {![is_number $value]} {
+      if {![values::is_number $value]} {
         error "$file_name line $row_number: '$value' is not a number"
       }
       lappend row [expr {double($value)}]
@@ -199,7 +193,7 @@ proc density::write_columns {file_name bits inputs} {
 
 # COMMAND LINE
 proc density::number {option value {kind double}} {
-  if {$kind eq "integer" ? ![string is integer -strict $value] : ![is_number $value]} {
+  if {$kind eq "integer" ? ![string is integer -strict $value] : ![values::is_number $value]} {
     error "option $option needs a number, got '$value'"
   }
   return $value

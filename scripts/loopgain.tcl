@@ -76,10 +76,7 @@ proc loopgain::read_record {file_name} {
   set row_number 1
   foreach line [lrange $lines 1 end] {
     incr row_number
-    set fields [regexp -all -inline {\S+} $line]
-    if {[llength $fields] != [llength $names]} {
-      error "$file_name line $row_number: [llength $fields] fields, expected [llength $names]"
-    }
+    set fields [values::fields $file_name $line $row_number [llength $names]]
     foreach field $fields {
       if {![values::is_number $field]} {
         error "$file_name line $row_number: '$field' is not a number"

@@ -10,6 +10,15 @@ proc values::number {value what} {
   return [expr {double($value)}]
 }
 
+# One row of a table, split into exactly count fields
+proc values::fields {file_name line row_number count} {
+  set fields [regexp -all -inline {\S+} $line]
+  if {[llength $fields] != $count} {
+    error "$file_name line $row_number: [llength $fields] fields, expected $count"
+  }
+  return $fields
+}
+
 proc values::read_text {file_name} {
   if {![file exists $file_name]} { error "no file $file_name" }
   set channel [open $file_name r]
