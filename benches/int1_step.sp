@@ -96,8 +96,7 @@ foreach ustep 1 -0.75 -1
     meas tran vc find v(vcm) at=$&t_check
     let sum_cm_error_mv = 1000*abs((s_p + s_n)/2 - vx)
     let out_cm_error_mv = 1000*abs((o_p + o_n)/2 - vc)
-    let reset_cm_error_mv = max(sum_cm_error_mv, out_cm_error_mv)
-    print sum_cm_error_mv out_cm_error_mv reset_cm_error_mv
+    print sum_cm_error_mv out_cm_error_mv
   end
 
   * STEP
