@@ -13,6 +13,8 @@ RAMP_RUN := build/signoff/hebdel.sim.ramp/spec/ramp/$(CORNER)
 all: netlists rtl
 
 include mk/logic.mk
+include mk/model.mk
+include mk/flow.mk
 
 # TOOLS FROM THE DISTRIBUTION
 deps:

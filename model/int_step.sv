@@ -13,7 +13,8 @@ module int_step (
   input  real  cs1,
   input  real  ci1,
   input  real  cs2,             // next stage sampling capacitor
-  input  real  t_usable,        // settling time of each phase (s)
+  input  real  t_usable,        // settling time of the integrating phase (s)
+  input  real  t_sample,        // settling time of the sampling phase (s)
   input  real  vos,
   input  real  vin,             // input held on Cs1 at the end of sampling
   input  real  vdac,            // reference level during integration
@@ -99,7 +100,7 @@ module int_step (
     ceq_sample = cs2 + cpin + cpout + (cs2 + cpout) * cpin / ci1;
     va0_sample = va_integrate - cs2 * vo_integrate / ceq_sample;
     voi_sample = vo_integrate - va_integrate / beta_sample;
-    settle(va0_sample, voi_sample, beta_sample, t_usable,
+    settle(va0_sample, voi_sample, beta_sample, t_sample,
            va_sample, slew_sample);
     vo_sample = va_sample / beta_sample + voi_sample;
   end

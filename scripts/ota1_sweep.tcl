@@ -37,14 +37,14 @@ module ota1_sweep;
   integer k;
 
   int_step nominal (.gm(gm), .i0(i0), .von(von), .a0(a0), .cc(cc), .cpin(cpin),
-    .cpout(cpout), .cs1(cs1), .ci1(ci1), .cs2(cs2), .t_usable(t_step), .vos(0.0),
+    .cpout(cpout), .cs1(cs1), .ci1(ci1), .cs2(cs2), .t_usable(t_step), .t_sample(t_step), .vos(0.0),
     .vin(vin), .vdac(vdac), .vo_previous(vo_previous), .va_previous(0.0),
     .va0_integrate(va0_i), .va_integrate(va_i), .vo_integrate(vo_i),
     .slew_integrate(slew_i), .va0_sample(va0_s), .va_sample(va_s),
     .vo_sample(vo_s), .slew_sample(slew_s));
 
   int_step settled (.gm(gm), .i0(i0), .von(von), .a0(a0), .cc(cc), .cpin(cpin),
-    .cpout(cpout), .cs1(cs1), .ci1(ci1), .cs2(cs2), .t_usable(1e-3), .vos(0.0),
+    .cpout(cpout), .cs1(cs1), .ci1(ci1), .cs2(cs2), .t_usable(1e-3), .t_sample(1e-3), .vos(0.0),
     .vin(vin), .vdac(vdac), .vo_previous(vo_previous), .va_previous(0.0),
     .va0_integrate(va0_il), .va_integrate(va_il), .vo_integrate(vo_il),
     .slew_integrate(slew_il), .va0_sample(va0_sl), .va_sample(va_sl),

@@ -4,17 +4,30 @@ set root [file normalize [file join [file dirname [info script]] ..]]
 set build [file join $root build]
 file mkdir $build
 set vvp_file [file join $build cal_ctrl_tb.vvp]
+set params [file join $root tests cases model_params_tt.txt]
 
 # COMPILE AND RUN
 # A compile error, a crash or a missing summary line fails the test.
+if {![file isfile $params]} {
+  puts stderr "cal_ctrl_tb: no model parameter file $params"
+  exit 1
+}
+set sources {}
+foreach name {rtl/cal_ctrl.sv model/int_step.sv model/modulator.sv tests/cal_ctrl_tb.sv} {
+  set path [file join $root $name]
+  if {![file isfile $path]} {
+    puts stderr "cal_ctrl_tb: missing $path"
+    exit 1
+  }
+  lappend sources $path
+}
 if {[catch {
-  exec iverilog -g2012 -o $vvp_file [file join $root rtl cal_ctrl.sv] \
-      [file join $root tests cal_ctrl_tb.sv] 2>@1
+  exec iverilog -g2012 -s cal_ctrl_tb -o $vvp_file {*}$sources 2>@1
 } message]} {
   puts stderr "cal_ctrl_tb: iverilog failed: $message"
   exit 1
 }
-if {[catch {exec vvp -n $vvp_file} text]} {
+if {[catch {exec vvp -n $vvp_file +params=$params} text]} {
   puts stderr "cal_ctrl_tb: vvp failed: $text"
   exit 1
 }
