@@ -8,7 +8,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CORNER   ?= tt
 RAMP_RUN := build/signoff/hebdel.sim.ramp/spec/ramp/$(CORNER)
 
-.PHONY: all deps netlists subckts layout layout-png test ramp speed signoff crossings calibration-codes clean
+.PHONY: all deps netlists symbols subckts layout layout-png test ramp speed signoff crossings calibration-codes clean
 
 all: netlists rtl
 
@@ -26,6 +26,19 @@ build/xschem/%.spice: xschem/%.sch
 	@mkdir -p $(@D) $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o $(@D) $<
 	@test -s $@
+
+# SYMBOLS
+# xschem/*.sym are made from the schematics by xschem's make_symbol, with the pins in
+# the order of the .subckt line. It rewrites the schematic it reads, so it works on a
+# copy. Run after a pin changes and commit the result.
+symbols:
+	@mkdir -p $(HOME)/.xschem build/symbols
+	for cell in $(CELLS); do \
+	  cp xschem/$$cell.sch build/symbols/ && \
+	  (cd build/symbols && xschem -n -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' \
+	    --command 'xschem make_symbol; xschem exit closewindow force' $$cell.sch) && \
+	  test -s build/symbols/$$cell.sym && cp build/symbols/$$cell.sym xschem/ || exit 1; \
+	done
 
 # SUBCIRCUIT COPIES
 # The netlists with their .subckt and .ends lines restored, for decks that include them.

@@ -24,13 +24,13 @@ vmeas_unit meas_unit 0 pwl(0 0 {t_meas} 0 {t_meas + 1n} 1)
 bmeas meas_host 0 v = v(vdd)*v(meas_unit)
 rmeas meas_host meas 100
 rload load 0 100
-rt4 t4 0 100
-rt3 t3 0 100
-rt2 t2 0 100
-rt1 t1 0 100
-rt0 t0 0 100
+rt4 trim_in4 0 100
+rt3 trim_in3 0 100
+rt2 trim_in2 0 100
+rt1 trim_in1 0 100
+rt0 trim_in0 0 100
 
-xdut vdd 0 inp inn vrefp vrefn vcm ibias clk rst_n load meas t4 t3 t2 t1 t0 dout cal_done hebdel
+xdut vdd 0 inp inn vrefp vrefn vcm ibias clk rst_n load meas trim_in4 trim_in3 trim_in2 trim_in1 trim_in0 dout cal_done hebdel
 cdout dout 0 50f
 cdone cal_done 0 50f
 
@@ -39,30 +39,31 @@ set num_threads=1
 set numdgt=9
 let tcyc = 390.625e-9
 let t_rstn = 18*tcyc + tcyc/4
-save v(xdut.xcore.out1p) v(xdut.xcore.out1n) v(xdut.ctl_rst) v(cal_done)
-+ v(xdut.ctl_t4) v(xdut.ctl_t3) v(xdut.ctl_t2) v(xdut.ctl_t1) v(xdut.ctl_t0)
-tran 1e-9 53.515625e-6
+save v(xdut.xcore.out1p) v(xdut.xcore.out1n) v(xdut.int_rst) v(cal_done)
++ v(xdut.trim4) v(xdut.trim3) v(xdut.trim2) v(xdut.trim1) v(xdut.trim0)
+let t_stop = 137*tcyc
+tran 1e-9 $&t_stop
 let vout = v(xdut.xcore.out1p) - v(xdut.xcore.out1n)
 
 * SEARCH
 meas tran t_done when v(cal_done)=0.5 rise=1
 let cal_done_cycles = (t_done - t_rstn)/tcyc
-meas tran t_first when v(xdut.ctl_rst)=0.5 fall=1
+meas tran t_first when v(xdut.int_rst)=0.5 fall=1
 let t_a = t_first + tcyc/4
 let t_b = t_first + 16.25*tcyc
 meas tran first_start find vout at=$&t_a
 meas tran first_end find vout at=$&t_b
 
 * TRIM CODE
-meas tran b4 find v(xdut.ctl_t4) at=$&t_done
-meas tran b3 find v(xdut.ctl_t3) at=$&t_done
-meas tran b2 find v(xdut.ctl_t2) at=$&t_done
-meas tran b1 find v(xdut.ctl_t1) at=$&t_done
-meas tran b0 find v(xdut.ctl_t0) at=$&t_done
+meas tran b4 find v(xdut.trim4) at=$&t_done
+meas tran b3 find v(xdut.trim3) at=$&t_done
+meas tran b2 find v(xdut.trim2) at=$&t_done
+meas tran b1 find v(xdut.trim1) at=$&t_done
+meas tran b0 find v(xdut.trim0) at=$&t_done
 let trim_code = 16*(b4 gt 0.5) + 8*(b3 gt 0.5) + 4*(b2 gt 0.5) + 2*(b1 gt 0.5) + (b0 gt 0.5)
 
 * RESIDUAL
-meas tran t_meas_rst when v(xdut.ctl_rst)=0.5 fall=last
+meas tran t_meas_rst when v(xdut.int_rst)=0.5 fall=last
 let t_a = t_meas_rst + tcyc/4
 let t_b = t_meas_rst + 16.25*tcyc
 meas tran residual_start find vout at=$&t_a

@@ -15,11 +15,11 @@ vrst rst_host 0 pwl(0 0 {t_rst} 0 {t_rst + 1n} {vdd})
 rrst rst_host rst_n 100
 rload load 0 100
 rmeas meas 0 100
-rt4 t4 0 100
-rt3 t3 0 100
-rt2 t2 0 100
-rt1 t1 0 100
-rt0 t0 0 100
+rt4 trim_in4 0 100
+rt3 trim_in3 0 100
+rt2 trim_in2 0 100
+rt1 trim_in1 0 100
+rt0 trim_in0 0 100
 
 * COMPARATOR ANSWERS
 * The trials read 1, 0, 1, 1, 0 at edges 21, 39, 57, 75 and 93 after the
@@ -29,7 +29,7 @@ vdout dout_host 0 pwl(0 {vdd} {31.5*tcyc} {vdd} {31.5*tcyc + 1n} 0
 rdout dout_host dout 100
 
 * CONTROLLER AND OUTPUT BUFFERS
-xctl vdd 0 clk rst_n load meas dout t4 t3 t2 t1 t0
+xctl vdd 0 clk rst_n load meas dout trim_in4 trim_in3 trim_in2 trim_in1 trim_in0
 + cal half int_rst cal_done trim4 trim3 trim2 trim1 trim0 cal_ctrl_cosim
 xbuf_done done_out cal_done vdd 0 sg13g2_buf_1
 xbuf_cal cal_out cal vdd 0 sg13g2_buf_1

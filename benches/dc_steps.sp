@@ -25,7 +25,9 @@ set num_threads=1
 let tcyc = 390.625e-9
 let t_rstn = 15*tcyc + tcyc/4
 save v(dout) v(inp) v(inn) v(vrefp) v(vrefn) v(cal_done)
-tran 48.828125e-9 77.734375e-6 0 1e-9
+let t_print = tcyc/8
+let t_stop = 199*tcyc
+tran $&t_print $&t_stop 0 1e-9
 
 * STORED CODE
 meas tran t_done when v(cal_done)=0.5 rise=1

@@ -40,31 +40,31 @@ rinn inn_host inn 1k
 * D high while walking to the extreme, low for the step. CAL low, trim code 16.
 vrst_unit rst_unit 0 pwl(0 1 {t_rel} 1 {t_rel + 1n} 0)
 vd_unit d_unit 0 pwl(0 1 {t_dac} 1 {t_dac + 1n} 0)
-brst rst_host 0 v = v(vdd)*v(rst_unit)
-brstb rstb_host 0 v = v(vdd)*(1 - v(rst_unit))
+brst int_rst_host 0 v = v(vdd)*v(rst_unit)
+brstb int_rstb_host 0 v = v(vdd)*(1 - v(rst_unit))
 bd d_host 0 v = v(vdd)*v(d_unit)
 bdb db_host 0 v = v(vdd)*(1 - v(d_unit))
-rrst rst_host rst 100
-rrstb rstb_host rstb 100
+rrst int_rst_host int_rst 100
+rrstb int_rstb_host int_rstb 100
 rd d_host d 100
 rdb db_host db 100
 rcal cal 0 100
 rcalb calb vdd 100
-rt4 t4 vdd 100
-rt3 t3 0 100
-rt2 t2 0 100
-rt1 t1 0 100
-rt0 t0 0 100
+rt4 trim4 vdd 100
+rt3 trim3 0 100
+rt2 trim2 0 100
+rt1 trim1 0 100
+rt0 trim0 0 100
 rhalf half 0 100
 
 * CIRCUIT
 xbias vdd 0 ibias vcmx ib1 ib2 ibt ibe hebdel_bias
 xclk vdd 0 clk_dut p1 p1b p2 p2b p1d p1db p2d p2db clockgen
 xint1 vdd 0 inp inn vrefp vrefn vcmx vcm ib1 ibe out1p out1n
-+ p1 p1b p2 p2b p1d p1db p2d p2db d db cal calb rst rstb trimp trimn stage1 gate_wire={gate_wire}
++ p1 p1b p2 p2b p1d p1db p2d p2db d db cal calb int_rst int_rstb trp trn stage1 gate_wire={gate_wire}
 xint2 vdd 0 out1p out1n vrefp vrefn vcmx vcm ib2 out2p out2n
-+ p1 p1b p2 p2b p1d p1db p2d p2db d db cal calb rst rstb integrator2
-xtrim vdd 0 ibt t4 t3 t2 t1 t0 half trimn trimp trimdac
++ p1 p1b p2 p2b p1d p1db p2d p2db d db cal calb int_rst int_rstb integrator2
+xtrim vdd 0 ibt trim4 trim3 trim2 trim1 trim0 half trn trp trimdac
 c2p out2p 0 20f
 c2n out2n 0 20f
 

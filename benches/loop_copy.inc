@@ -3,7 +3,7 @@
 .subckt loop_copy VDD SP SN GP GN CMC CMG OUTP OUTN phase=2
 
 xint VDD 0 inp inn vrefp vrefn vcmx vcm ib OUTP OUTN SP SN GP GN CMC CMG
-+ p1 p1b p2 p2b ckin ckinb short grp_p grp_n grn_p grn_n gvc gvg rst rstb trp trn integrator1
++ p1 p1b p2 p2b ckin ckinb short grp_p grp_n grn_p grn_n gvc gvg int_rst int_rstb trp trn integrator1
 
 * HOST LEVELS
 * Each copy has its own, so no injection reaches another copy through a shared node.
@@ -39,19 +39,19 @@ rgrn_p grn_p 0 100
 rgrn_n on2 grn_n 100
 rgvc on1 gvc 100
 rgvg on2 gvg 100
-rrst rst 0 100
-rrstb VDD rstb 100
+rrst int_rst 0 100
+rrstb VDD int_rstb 100
 
 * TRIM DAC AT CODE 16
 * HALF is high, so both outputs carry the same current.
-xtrim VDD 0 ibt t4 t3 t2 t1 t0 half trn trp trimdac
+xtrim VDD 0 ibt trim4 trim3 trim2 trim1 trim0 half trn trp trimdac
 iibt VDD ibt 0.875u
 ribt VDD ibt 10meg
-rt4 VDD t4 100
-rt3 t3 0 100
-rt2 t2 0 100
-rt1 t1 0 100
-rt0 t0 0 100
+rt4 VDD trim4 100
+rt3 trim3 0 100
+rt2 trim2 0 100
+rt1 trim1 0 100
+rt0 trim0 0 100
 rhalf VDD half 100
 
 * DC PATHS

@@ -20,7 +20,10 @@ rinn inn_host inn 1k
 .control
 set num_threads=1
 save v(vdd) i(vsup) v(vrefp_host) v(vrefp) v(vrefn_host) v(vrefn) v(vcm_host) v(vcm) v(ibias) v(cal_done)
-tran 1e-9 18.75e-6
+let tcyc = 390.625e-9
+let t_from = 16*tcyc
+let t_stop = 48*tcyc
+tran 1e-9 $&t_stop
 meas tran t_done when v(cal_done)=0.5 rise=1
 
 * POWER FROM EACH HOST SOURCE
@@ -28,11 +31,11 @@ let p_supply = -v(vdd)*i(vsup)
 let p_refs = v(vrefp_host)*(v(vrefp_host) - v(vrefp))/100 + v(vrefn_host)*(v(vrefn_host) - v(vrefn))/100
 let p_vcm = v(vcm_host)*(v(vcm_host) - v(vcm))/100
 let p_bias = v(ibias)*(5e-6 - v(ibias)/10e6)
-meas tran supply_avg avg p_supply from=6.25e-6 to=18.75e-6
-meas tran refs_avg avg p_refs from=6.25e-6 to=18.75e-6
-meas tran vcm_avg avg p_vcm from=6.25e-6 to=18.75e-6
-meas tran bias_avg avg p_bias from=6.25e-6 to=18.75e-6
-if t_done gt 6.25e-6
+meas tran supply_avg avg p_supply from=$&t_from to=$&t_stop
+meas tran refs_avg avg p_refs from=$&t_from to=$&t_stop
+meas tran vcm_avg avg p_vcm from=$&t_from to=$&t_stop
+meas tran bias_avg avg p_bias from=$&t_from to=$&t_stop
+if t_done gt t_from
   echo Error: CAL_DONE rose after the averaging window opened
 end
 .endc

@@ -23,7 +23,9 @@ set num_threads=1
 let tcyc = 390.625e-9
 let t_rstn = 8*tcyc + tcyc/4
 save v(dout) v(inp) v(inn) v(vrefp) v(vrefn) v(cal_done)
-tran 48.828125e-9 94.140625e-6 0 1e-9
+let t_print = tcyc/8
+let t_stop = 241*tcyc
+tran $&t_print $&t_stop 0 1e-9
 meas tran t_done when v(cal_done)=0.5 rise=1
 let cal_done_cycles = (t_done - t_rstn)/tcyc
 print cal_done_cycles

@@ -17,7 +17,9 @@ rinn inn_host inn 1k
 .control
 set num_threads=1
 save v(dout) v(cal_done)
-tran 1e-9 7.8125e-6
+let tcyc = 390.625e-9
+let t_stop = 20*tcyc
+tran 1e-9 $&t_stop
 meas tran t_done when v(cal_done)=0.5 rise=1
 rusage cputime
 .endc

@@ -9,11 +9,11 @@ iib vdd ib {ibias}
 * CODE AND HALF
 * codes 32 to 63 repeat 0 to 31 with HALF high
 vcode code 0 0
-bt0 t0 0 v = v(vdd)*(floor(v(code)+0.5) - 2*floor((floor(v(code)+0.5))/2))
-bt1 t1 0 v = v(vdd)*(floor((v(code)+0.5)/2) - 2*floor((v(code)+0.5)/4))
-bt2 t2 0 v = v(vdd)*(floor((v(code)+0.5)/4) - 2*floor((v(code)+0.5)/8))
-bt3 t3 0 v = v(vdd)*(floor((v(code)+0.5)/8) - 2*floor((v(code)+0.5)/16))
-bt4 t4 0 v = v(vdd)*(floor((v(code)+0.5)/16) - 2*floor((v(code)+0.5)/32))
+bt0 trim0 0 v = v(vdd)*(floor(v(code)+0.5) - 2*floor((floor(v(code)+0.5))/2))
+bt1 trim1 0 v = v(vdd)*(floor((v(code)+0.5)/2) - 2*floor((v(code)+0.5)/4))
+bt2 trim2 0 v = v(vdd)*(floor((v(code)+0.5)/4) - 2*floor((v(code)+0.5)/8))
+bt3 trim3 0 v = v(vdd)*(floor((v(code)+0.5)/8) - 2*floor((v(code)+0.5)/16))
+bt4 trim4 0 v = v(vdd)*(floor((v(code)+0.5)/16) - 2*floor((v(code)+0.5)/32))
 bhalf half 0 v = v(vdd)*floor((v(code)+0.5)/32)
 
 * OUTPUTS HELD AT THE OTA1 FIRST-STAGE LEVEL
@@ -21,7 +21,7 @@ vout out 0 0.45
 vop iop out 0
 von ion out 0
 
-xdut vdd 0 ib t4 t3 t2 t1 t0 half iop ion trimdac
+xdut vdd 0 ib trim4 trim3 trim2 trim1 trim0 half iop ion trimdac
 
 .control
 set num_threads=1

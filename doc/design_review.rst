@@ -1,10 +1,13 @@
 Design review
 =============
 
-The plan was reviewed before any circuit existed, against the specification and the plan
-alone. Each finding below was worked through with a concrete case, and the plan was changed
-before design work started. A second reading of the plan added R-1 and R-2. The last column
-names the bench or run that shows each case, and results are in the README.
+Hebdel is a second-order CIFB switched-capacitor modulator with a two-stage Miller first
+OTA, bootstrapped input switches and a 5-bit trim DAC that an on-chip controller searches at
+power-up. Its architecture was reviewed before any circuit existed, against the
+specification alone. Each DR finding below was worked through with a concrete case and fixed
+in the architecture before design work started, R-1 and R-2 came from a second reading, and
+the FC findings from the review of the first cut. The last column names the bench or run
+that shows each case, and the results are in the datasheet.
 
 .. list-table::
    :header-rows: 1
@@ -86,8 +89,8 @@ names the bench or run that shows each case, and results are in the README.
      - model_agreement (with the model)
    * - R-1
      - The specification binds settling error, ota1 DC gain, ota1 phase margin and CMFB
-       margin after extraction at every corner, but the plan gave the drawn integrator only
-       one extracted row. Wiring could take the CMFB margin from 50 to 35 degrees while the
+       margin after extraction at every corner, but the drawn integrator had only one
+       extracted row (settling). Wiring could take the CMFB margin from 50 to 35 degrees while the
        extracted step still settles, and the loop benches break the loop inside the drawn cell.
      - blocks a requirement
      - The integrator-1 configuration must hold all four rows at every corner on the
@@ -144,13 +147,14 @@ extracted, and each names its run.
        at 1.08 V hot.
      - risk
      - M2P and M2N are 7/0.3 um in two fingers, which lowers their saturation voltage. The
-       coefficients and the block structure are unchanged, so the plan needed no new review.
+       coefficients and the block structure are unchanged, so no new architecture review was
+       needed.
      - ota1_gain_swing rows, crossings at ss and ff, 1.08 V, 85 C
    * - FC-4
      - ota1 latched during the supply ramp at ss_cold and the reset could not clear it, so
        the ss_cold figures of int1_step were not taken from a proper reset.
      - risk
-     - Two PMOS switches from the summing nodes to VCMX on RSTB. int1_step holds the reset
+     - Two PMOS switches from the summing nodes to VCMX on INT_RSTB. int1_step holds the reset
        for 12 cycles and prints the summing-node and output common mode before the release.
        Released at 1.37 us, the outputs sat 539 mV above VCM without them and 117 mV with
        them.

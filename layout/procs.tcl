@@ -12,7 +12,7 @@ set TRACK 1.5  ;# channel track pitch, wide so that neighbouring nets couple lit
 # High-impedance nets never get a track next to a switched one, since a clock edge on a
 # neighbouring track steps the CMFB node by tens of mV.
 set QUIET {CMC CMG GP GN SP SN}
-set NOISY {P1 P1B P2 P2B CKIN CKINB SHORT GRP_P GRP_N GRN_P GRN_N GVC GVG RST RSTB}
+set NOISY {P1 P1B P2 P2B CKIN CKINB SHORT GRP_P GRP_N GRN_P GRN_N GVC GVG INT_RST INT_RSTB}
 set GAP 1.6    ;# between the guard rings of neighbours, so that n-wells stay 0.62 um apart
 
 # One cell's terminals {net xa xb y layer avoid}, drops {x y0 y1}, track extents,

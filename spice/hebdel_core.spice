@@ -22,39 +22,39 @@ xcvcmx VCMX VSS cap_cmim w=36.5u l=36.5u m=1
 .ends hebdel_bias
 
 * Analog core of the hebdel modulator
-* The CTL_ pins come from the calibration controller and are buffered here.
+* The controller's outputs are buffered here, and the buffered copies end in _BUF.
 
 .subckt hebdel_core VDD VSS INP INN VREFP VREFN VCM IBIAS CLK DOUT
-+ CTL_CAL CTL_HALF CTL_RST CTL_T4 CTL_T3 CTL_T2 CTL_T1 CTL_T0
++ CAL HALF INT_RST TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
 
 * BIAS AND VCMX
 xbias VDD VSS IBIAS VCMX IB1 IB2 IBT IBE hebdel_bias
 
 * CONTROL BUFFERS
-xbcal CAL CTL_CAL VDD VSS sg13g2_buf_1
-xical CALB CAL VDD VSS sg13g2_inv_1
-xbrst RST CTL_RST VDD VSS sg13g2_buf_2
-xirst RSTB RST VDD VSS sg13g2_inv_2
-xbhalf HALF CTL_HALF VDD VSS sg13g2_buf_1
-xbt4 T4 CTL_T4 VDD VSS sg13g2_buf_1
-xbt3 T3 CTL_T3 VDD VSS sg13g2_buf_1
-xbt2 T2 CTL_T2 VDD VSS sg13g2_buf_1
-xbt1 T1 CTL_T1 VDD VSS sg13g2_buf_1
-xbt0 T0 CTL_T0 VDD VSS sg13g2_buf_1
+xbcal CAL_BUF CAL VDD VSS sg13g2_buf_1
+xical CALB CAL_BUF VDD VSS sg13g2_inv_1
+xbrst INT_RST_BUF INT_RST VDD VSS sg13g2_buf_2
+xirst INT_RSTB INT_RST_BUF VDD VSS sg13g2_inv_2
+xbhalf HALF_BUF HALF VDD VSS sg13g2_buf_1
+xbt4 TRIM4_BUF TRIM4 VDD VSS sg13g2_buf_1
+xbt3 TRIM3_BUF TRIM3 VDD VSS sg13g2_buf_1
+xbt2 TRIM2_BUF TRIM2 VDD VSS sg13g2_buf_1
+xbt1 TRIM1_BUF TRIM1 VDD VSS sg13g2_buf_1
+xbt0 TRIM0_BUF TRIM0 VDD VSS sg13g2_buf_1
 
 * CLOCK PHASES
 xclk VDD VSS CLK P1 P1B P2 P2B P1D P1DB P2D P2DB clockgen
 
 * LOOP
 xint1 VDD VSS INP INN VREFP VREFN VCMX VCM IB1 IBE OUT1P OUT1N
-+ P1 P1B P2 P2B P1D P1DB P2D P2DB D DB CAL CALB RST RSTB TRIMP TRIMN stage1
++ P1 P1B P2 P2B P1D P1DB P2D P2DB D DB CAL_BUF CALB INT_RST_BUF INT_RSTB TRP TRN stage1
 xint2 VDD VSS OUT1P OUT1N VREFP VREFN VCMX VCM IB2 OUT2P OUT2N
-+ P1 P1B P2 P2B P1D P1DB P2D P2DB D DB CAL CALB RST RSTB integrator2
++ P1 P1B P2 P2B P1D P1DB P2D P2DB D DB CAL_BUF CALB INT_RST_BUF INT_RSTB integrator2
 xcmp VDD VSS OUT2P OUT2N P1 D DB comparator
 xbdout DOUT D VDD VSS sg13g2_buf_2
 
 * TRIM
 * A higher code puts more current into the TRN node of ota1, which reads as a more
 * negative input, so the search keeps a bit while the comparator still says positive.
-xtrim VDD VSS IBT T4 T3 T2 T1 T0 HALF TRIMN TRIMP trimdac
+xtrim VDD VSS IBT TRIM4_BUF TRIM3_BUF TRIM2_BUF TRIM1_BUF TRIM0_BUF HALF_BUF TRN TRP trimdac
 .ends hebdel_core

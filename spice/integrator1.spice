@@ -6,7 +6,7 @@
 * break both loops on this cell.
 
 .subckt integrator1 VDD VSS INP INN VREFP VREFN VCMX VCM IB OUTP OUTN SP SN GP GN CMC CMG
-+ P1 P1B P2 P2B CKIN CKINB SHORT GRP_P GRP_N GRN_P GRN_N GVC GVG RST RSTB TRP TRN
++ P1 P1B P2 P2B CKIN CKINB SHORT GRP_P GRP_N GRN_P GRN_N GVC GVG INT_RST INT_RSTB TRP TRN
 
 * FIRST OTA
 * The summing node of the INP branch (SP) drives the inverting input, so OUTP follows INP.
@@ -84,14 +84,14 @@ xcd_8 VSS VSS cap_cmim w=12.86u l=12.86u m=1
 * DIFFERENTIAL RESET
 * One switch across the OTA inputs and one across the outputs. A switch across each Ci
 * would pull the inputs to the output common mode, where the PMOS pair has no headroom.
-xmrs_in SP RST SN VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1
-xmrs_on OUTP RST OUTN VSS sg13_lv_nmos w=4u l=0.5u ng=1 m=1
-xmrs_op OUTP RSTB OUTN VDD sg13_lv_pmos w=8u l=0.5u ng=2 m=1
+xmrs_in SP INT_RST SN VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+xmrs_on OUTP INT_RST OUTN VSS sg13_lv_nmos w=4u l=0.5u ng=1 m=1
+xmrs_op OUTP INT_RSTB OUTN VDD sg13_lv_pmos w=8u l=0.5u ng=2 m=1
 * The first-stage outputs are shorted too, so a large offset or trim current cannot
 * saturate the OTA in reset and set each Ci to a wrong common-mode charge.
-xmrs_tr TRP RST TRN VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+xmrs_tr TRP INT_RST TRN VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1
 * At power-up Ci1 can lift the summing nodes to 0.6 to 0.9 V, which turns off the PMOS
 * pair and the NMOS switches to VCMX together. These PMOS switches conduct there.
-xmrh_p SP RSTB VCMX VDD sg13_lv_pmos w=1u l=0.13u ng=1 m=1
-xmrh_n SN RSTB VCMX VDD sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+xmrh_p SP INT_RSTB VCMX VDD sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+xmrh_n SN INT_RSTB VCMX VDD sg13_lv_pmos w=1u l=0.13u ng=1 m=1
 .ends integrator1

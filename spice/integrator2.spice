@@ -3,7 +3,7 @@
 * Unit cap_cmim 8.11 um square is 0.1 pF.
 
 .subckt integrator2 VDD VSS INP INN VREFP VREFN VCMX VCM IB OUTP OUTN
-+ P1 P1B P2 P2B P1D P1DB P2D P2DB D DB CAL CALB RST RSTB
++ P1 P1B P2 P2B P1D P1DB P2D P2DB D DB CAL CALB INT_RST INT_RSTB
 
 * SECOND OTA
 * Its trim nodes carry no trim current; they are shorted in reset.
@@ -24,8 +24,8 @@ xcs_p2 RSP LSP cap_cmim w=8.11u l=8.11u m=1
 xcs_n1 RSN LSN cap_cmim w=8.11u l=8.11u m=1
 xcs_n2 RSN LSN cap_cmim w=8.11u l=8.11u m=1
 
-xgvc GVC P1 RST VDD VSS sg13g2_or2_1
-xgvg GVG P2 RST VDD VSS sg13g2_or2_1
+xgvc GVC P1 INT_RST VDD VSS sg13g2_or2_1
+xgvg GVG P2 INT_RST VDD VSS sg13g2_or2_1
 xmvc_p RSP GVC VCMX VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1
 xmvc_n RSN GVC VCMX VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1
 xmvg_p RSP GVG SP VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1
@@ -49,8 +49,8 @@ xcd_n RDN LDN cap_cmim w=8.11u l=8.11u m=1
 
 * In CAL the right plates of Cd2 stay on VCMX, so the offset of ota2 is not integrated
 * through them during the search.
-xgdvc GDVC P1 CAL RST VDD VSS sg13g2_or3_1
-xgdvg GDVG P2 CALB RSTB VDD VSS sg13g2_and3_1
+xgdvc GDVC P1 CAL INT_RST VDD VSS sg13g2_or3_1
+xgdvg GDVG P2 CALB INT_RSTB VDD VSS sg13g2_and3_1
 xmdvc_p RDP GDVC VCMX VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 xmdvc_n RDN GDVC VCMX VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 xmdvg_p RDP GDVG SP VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
@@ -67,12 +67,12 @@ xci_n3 SN OUTN cap_cmim w=8.11u l=8.11u m=1
 xci_n4 SN OUTN cap_cmim w=8.11u l=8.11u m=1
 
 * DIFFERENTIAL RESET
-xmrs_in SP RST SN VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
-xmrs_on OUTP RST OUTN VSS sg13_lv_nmos w=2u l=0.5u ng=1 m=1
-xmrs_op OUTP RSTB OUTN VDD sg13_lv_pmos w=4u l=0.5u ng=1 m=1
+xmrs_in SP INT_RST SN VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+xmrs_on OUTP INT_RST OUTN VSS sg13_lv_nmos w=2u l=0.5u ng=1 m=1
+xmrs_op OUTP INT_RSTB OUTN VDD sg13_lv_pmos w=4u l=0.5u ng=1 m=1
 * The first-stage outputs are shorted too, so a large offset or trim current cannot
 * saturate the OTA in reset and set each Ci to a wrong common-mode charge.
-xmrs_tr TRP RST TRN VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+xmrs_tr TRP INT_RST TRN VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 
 * WIRE LOADS
 xwl_lsp LSP VSS cparasitic c=10f

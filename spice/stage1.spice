@@ -3,10 +3,10 @@
 * with wire estimates on the driven gates.
 
 .subckt stage1 VDD VSS INP INN VREFP VREFN VCMX VCM IB IBE OUTP OUTN
-+ P1 P1B P2 P2B P1D P1DB P2D P2DB D DB CAL CALB RST RSTB TRP TRN gate_wire=10f
++ P1 P1B P2 P2B P1D P1DB P2D P2DB D DB CAL CALB INT_RST INT_RSTB TRP TRN gate_wire=10f
 
 xint VDD VSS INP INN VREFP VREFN VCMX VCM IB OUTP OUTN SP SN SP SN CMC CMC
-+ P1 P1B P2 P2B CKIN CKINB SHORT GRP_P GRP_N GRN_P GRN_N GVC GVG RST RSTB TRP TRN integrator1
++ P1 P1B P2 P2B CKIN CKINB SHORT GRP_P GRP_N GRN_P GRN_N GVC GVG INT_RST INT_RSTB TRP TRN integrator1
 
 * INPUT GATING
 * CAL holds the input switches open and shorts both left plates to VREFN instead.
@@ -22,8 +22,8 @@ xgrn_p OFFRN_P CAL DB P2D VDD VSS sg13g2_o21ai_1
 xgrn_n OFFRN_N CAL D P2D VDD VSS sg13g2_o21ai_1
 
 * RIGHT-PLATE GATING
-xgvc GVC P1 RST VDD VSS sg13g2_or2_1
-xgvg GVG P2 RST VDD VSS sg13g2_or2_1
+xgvc GVC P1 INT_RST VDD VSS sg13g2_or2_1
+xgvg GVG P2 INT_RST VDD VSS sg13g2_or2_1
 
 * SLOW-EDGE BIAS
 * IBE (0.5 uA into the pin) sets 1.5 uA in every starved driver, so the reference-switch

@@ -11,11 +11,11 @@ T {COMPLEMENTS} 600 880 0 0 0.4 0.4 {}
 C {devices/iopin.sym} -300 -100 0 0 {name=p1 lab=VDD}
 C {devices/iopin.sym} -300 -60 0 0 {name=p2 lab=VSS}
 C {devices/iopin.sym} -300 -20 0 0 {name=p3 lab=IB}
-C {devices/ipin.sym} -300 20 0 0 {name=p4 lab=T4}
-C {devices/ipin.sym} -300 60 0 0 {name=p5 lab=T3}
-C {devices/ipin.sym} -300 100 0 0 {name=p6 lab=T2}
-C {devices/ipin.sym} -300 140 0 0 {name=p7 lab=T1}
-C {devices/ipin.sym} -300 180 0 0 {name=p8 lab=T0}
+C {devices/ipin.sym} -300 20 0 0 {name=p4 lab=TRIM4}
+C {devices/ipin.sym} -300 60 0 0 {name=p5 lab=TRIM3}
+C {devices/ipin.sym} -300 100 0 0 {name=p6 lab=TRIM2}
+C {devices/ipin.sym} -300 140 0 0 {name=p7 lab=TRIM1}
+C {devices/ipin.sym} -300 180 0 0 {name=p8 lab=TRIM0}
 C {devices/ipin.sym} -300 220 0 0 {name=p9 lab=HALF}
 C {devices/iopin.sym} -300 260 0 0 {name=p10 lab=IOP}
 C {devices/iopin.sym} -300 300 0 0 {name=p11 lab=ION}
@@ -91,7 +91,7 @@ C {devices/lab_pin.sym} 620 400 0 1 {name=l40 sig_type=std_logic lab=VDD}
 T {deep triode at 0.7 uA, so the source keeps its headroom} 660 380 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 600 0 0 {name=M11 l=0.25u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 620 570 0 1 {name=l41 sig_type=std_logic lab=SOURCE4}
-C {devices/lab_pin.sym} 580 600 0 0 {name=l42 sig_type=std_logic lab=T4}
+C {devices/lab_pin.sym} 580 600 0 0 {name=l42 sig_type=std_logic lab=TRIM4}
 C {devices/lab_pin.sym} 620 630 0 1 {name=l43 sig_type=std_logic lab=ION}
 C {devices/lab_pin.sym} 620 600 0 1 {name=l44 sig_type=std_logic lab=VDD}
 T {matches M10} 660 580 0 0 0.2 0.2 {}
@@ -104,7 +104,7 @@ C {devices/lab_pin.sym} 920 400 0 1 {name=l48 sig_type=std_logic lab=VDD}
 T {matches M10} 960 380 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 600 0 0 {name=M13 l=0.25u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 920 570 0 1 {name=l49 sig_type=std_logic lab=SOURCE3}
-C {devices/lab_pin.sym} 880 600 0 0 {name=l50 sig_type=std_logic lab=T3}
+C {devices/lab_pin.sym} 880 600 0 0 {name=l50 sig_type=std_logic lab=TRIM3}
 C {devices/lab_pin.sym} 920 630 0 1 {name=l51 sig_type=std_logic lab=ION}
 C {devices/lab_pin.sym} 920 600 0 1 {name=l52 sig_type=std_logic lab=VDD}
 T {matches M10} 960 580 0 0 0.2 0.2 {}
@@ -117,7 +117,7 @@ C {devices/lab_pin.sym} 1220 400 0 1 {name=l56 sig_type=std_logic lab=VDD}
 T {matches M10} 1260 380 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 600 0 0 {name=M15 l=0.25u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1220 570 0 1 {name=l57 sig_type=std_logic lab=SOURCE2}
-C {devices/lab_pin.sym} 1180 600 0 0 {name=l58 sig_type=std_logic lab=T2}
+C {devices/lab_pin.sym} 1180 600 0 0 {name=l58 sig_type=std_logic lab=TRIM2}
 C {devices/lab_pin.sym} 1220 630 0 1 {name=l59 sig_type=std_logic lab=ION}
 C {devices/lab_pin.sym} 1220 600 0 1 {name=l60 sig_type=std_logic lab=VDD}
 T {matches M10} 1260 580 0 0 0.2 0.2 {}
@@ -130,7 +130,7 @@ C {devices/lab_pin.sym} 1520 400 0 1 {name=l64 sig_type=std_logic lab=VDD}
 T {matches M10} 1560 380 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1500 600 0 0 {name=M17 l=0.25u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1520 570 0 1 {name=l65 sig_type=std_logic lab=SOURCE1}
-C {devices/lab_pin.sym} 1480 600 0 0 {name=l66 sig_type=std_logic lab=T1}
+C {devices/lab_pin.sym} 1480 600 0 0 {name=l66 sig_type=std_logic lab=TRIM1}
 C {devices/lab_pin.sym} 1520 630 0 1 {name=l67 sig_type=std_logic lab=ION}
 C {devices/lab_pin.sym} 1520 600 0 1 {name=l68 sig_type=std_logic lab=VDD}
 T {matches M10} 1560 580 0 0 0.2 0.2 {}
@@ -143,7 +143,7 @@ C {devices/lab_pin.sym} 1820 400 0 1 {name=l72 sig_type=std_logic lab=VDD}
 T {matches M10} 1860 380 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1800 600 0 0 {name=M19 l=0.25u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1820 570 0 1 {name=l73 sig_type=std_logic lab=SOURCE0}
-C {devices/lab_pin.sym} 1780 600 0 0 {name=l74 sig_type=std_logic lab=T0}
+C {devices/lab_pin.sym} 1780 600 0 0 {name=l74 sig_type=std_logic lab=TRIM0}
 C {devices/lab_pin.sym} 1820 630 0 1 {name=l75 sig_type=std_logic lab=ION}
 C {devices/lab_pin.sym} 1820 600 0 1 {name=l76 sig_type=std_logic lab=VDD}
 T {matches M10} 1860 580 0 0 0.2 0.2 {}
@@ -163,65 +163,65 @@ T {dumps the half-step unit to VSS with SOURCEH held near its working level. An 
 
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 1000 0 0 {name=M22 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 620 970 0 1 {name=l85 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 580 1000 0 0 {name=l86 sig_type=std_logic lab=T4}
+C {devices/lab_pin.sym} 580 1000 0 0 {name=l86 sig_type=std_logic lab=TRIM4}
 C {devices/lab_pin.sym} 620 1030 0 1 {name=l87 sig_type=std_logic lab=T4B}
 C {devices/lab_pin.sym} 620 1000 0 1 {name=l88 sig_type=std_logic lab=VDD}
 T {minimum inverter} 660 980 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 1200 0 0 {name=M23 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 620 1170 0 1 {name=l89 sig_type=std_logic lab=T4B}
-C {devices/lab_pin.sym} 580 1200 0 0 {name=l90 sig_type=std_logic lab=T4}
+C {devices/lab_pin.sym} 580 1200 0 0 {name=l90 sig_type=std_logic lab=TRIM4}
 C {devices/lab_pin.sym} 620 1230 0 1 {name=l91 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 620 1200 0 1 {name=l92 sig_type=std_logic lab=VSS}
 T {minimum inverter} 660 1180 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 1000 0 0 {name=M24 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 920 970 0 1 {name=l93 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 880 1000 0 0 {name=l94 sig_type=std_logic lab=T3}
+C {devices/lab_pin.sym} 880 1000 0 0 {name=l94 sig_type=std_logic lab=TRIM3}
 C {devices/lab_pin.sym} 920 1030 0 1 {name=l95 sig_type=std_logic lab=T3B}
 C {devices/lab_pin.sym} 920 1000 0 1 {name=l96 sig_type=std_logic lab=VDD}
 T {minimum inverter} 960 980 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 1200 0 0 {name=M25 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 920 1170 0 1 {name=l97 sig_type=std_logic lab=T3B}
-C {devices/lab_pin.sym} 880 1200 0 0 {name=l98 sig_type=std_logic lab=T3}
+C {devices/lab_pin.sym} 880 1200 0 0 {name=l98 sig_type=std_logic lab=TRIM3}
 C {devices/lab_pin.sym} 920 1230 0 1 {name=l99 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 920 1200 0 1 {name=l100 sig_type=std_logic lab=VSS}
 T {minimum inverter} 960 1180 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1000 0 0 {name=M26 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1220 970 0 1 {name=l101 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1180 1000 0 0 {name=l102 sig_type=std_logic lab=T2}
+C {devices/lab_pin.sym} 1180 1000 0 0 {name=l102 sig_type=std_logic lab=TRIM2}
 C {devices/lab_pin.sym} 1220 1030 0 1 {name=l103 sig_type=std_logic lab=T2B}
 C {devices/lab_pin.sym} 1220 1000 0 1 {name=l104 sig_type=std_logic lab=VDD}
 T {minimum inverter} 1260 980 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1200 0 0 {name=M27 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1220 1170 0 1 {name=l105 sig_type=std_logic lab=T2B}
-C {devices/lab_pin.sym} 1180 1200 0 0 {name=l106 sig_type=std_logic lab=T2}
+C {devices/lab_pin.sym} 1180 1200 0 0 {name=l106 sig_type=std_logic lab=TRIM2}
 C {devices/lab_pin.sym} 1220 1230 0 1 {name=l107 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1220 1200 0 1 {name=l108 sig_type=std_logic lab=VSS}
 T {minimum inverter} 1260 1180 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/sg13_lv_pmos.sym} 1500 1000 0 0 {name=M28 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1520 970 0 1 {name=l109 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1480 1000 0 0 {name=l110 sig_type=std_logic lab=T1}
+C {devices/lab_pin.sym} 1480 1000 0 0 {name=l110 sig_type=std_logic lab=TRIM1}
 C {devices/lab_pin.sym} 1520 1030 0 1 {name=l111 sig_type=std_logic lab=T1B}
 C {devices/lab_pin.sym} 1520 1000 0 1 {name=l112 sig_type=std_logic lab=VDD}
 T {minimum inverter} 1560 980 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1500 1200 0 0 {name=M29 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1520 1170 0 1 {name=l113 sig_type=std_logic lab=T1B}
-C {devices/lab_pin.sym} 1480 1200 0 0 {name=l114 sig_type=std_logic lab=T1}
+C {devices/lab_pin.sym} 1480 1200 0 0 {name=l114 sig_type=std_logic lab=TRIM1}
 C {devices/lab_pin.sym} 1520 1230 0 1 {name=l115 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1520 1200 0 1 {name=l116 sig_type=std_logic lab=VSS}
 T {minimum inverter} 1560 1180 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/sg13_lv_pmos.sym} 1800 1000 0 0 {name=M30 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1820 970 0 1 {name=l117 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1780 1000 0 0 {name=l118 sig_type=std_logic lab=T0}
+C {devices/lab_pin.sym} 1780 1000 0 0 {name=l118 sig_type=std_logic lab=TRIM0}
 C {devices/lab_pin.sym} 1820 1030 0 1 {name=l119 sig_type=std_logic lab=T0B}
 C {devices/lab_pin.sym} 1820 1000 0 1 {name=l120 sig_type=std_logic lab=VDD}
 T {minimum inverter} 1860 980 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 1200 0 0 {name=M31 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1820 1170 0 1 {name=l121 sig_type=std_logic lab=T0B}
-C {devices/lab_pin.sym} 1780 1200 0 0 {name=l122 sig_type=std_logic lab=T0}
+C {devices/lab_pin.sym} 1780 1200 0 0 {name=l122 sig_type=std_logic lab=TRIM0}
 C {devices/lab_pin.sym} 1820 1230 0 1 {name=l123 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1820 1200 0 1 {name=l124 sig_type=std_logic lab=VSS}
 T {minimum inverter} 1860 1180 0 0 0.2 0.2 {}

@@ -3,13 +3,13 @@
 Each entry is something that did not work on the way, with its cause and the fix.
 
 ## Settling sweep chose a point with no time margin
-The first chosen point of the first-OTA sweep (6 uA) met the 0.05% error margin but settled to 0.1% only after 160 to 170 ns of the 180 ns usable. Because the error falls exponentially, a margin in error buys only about 5 ns. The sweep now also bounds the time to 0.1% at 80% of the usable time, which moved the point to 8 uA and 120 mV.
+The first chosen point of the first-OTA sweep (6 uA) met the 0.05% error margin but settled to 0.1% only after 160 to 170 ns of the 180 ns usable. Because the error falls exponentially, a margin in error buys only about 5 ns. The sweep now also bounds the time to 0.1% at 80% of the usable time, which moved the point to 8 uA and 100 mV.
 
 ## Paper's slewing row and static terms do not balance charge
 Table 2 of *Sigma-delta modulator modeling analysis and design* as printed makes the summing node settle exponentially while slewing instead of ramping, Eq. 6 (Vo = Va Fdc) does not agree with the static terms of Table 2, and the cross term of Ceq,s in Table 1 differs from the charge balance of the sampling phase. The model derives all three from charge balance and says so beside each.
 
 ## Comparison operators in ngspice control blocks
-`(b4 > vmid)` inside `.control` is read as an output redirect ("ambiguous output redirect"), and a `tran` stop time written as an expression was refused. The decks use `gt` and `lt` and literal stop times.
+`(b4 > vmid)` inside `.control` is read as an output redirect ("ambiguous output redirect"), and a `tran` stop time written as an expression was refused. The decks use `gt` and `lt`, and compute each stop time with `let` and pass it as `$&t_stop`.
 
 ## Sweep record named the wrong overdrive
 A table loop in the sweep script reused the variable that held the chosen von, so the record said 300 mV. The loop variable was renamed.
@@ -66,7 +66,7 @@ The NMOS alone spread 30% in on-resistance at ss_cold through the body effect. A
 The HALF step read 0.95 units at ff_hot because the NMOS dump leaked about 2 nA, so the dump is a PMOS. The unit current was 8.7% high at ss from the VDS difference across a weakly inverted 2/4 um NMOS mirror, so the mirror is 0.5/10 um and within 0.3%.
 
 ## Whole-IP simulation three times slower than planned
-Twenty cycles of the whole IP at ss_cold took 181 s of CPU with reltol = 1e-4, about 9 s a cycle against the 3 s the plan assumed, which would put dc_steps at 47 minutes a corner. With reltol = 1e-3 the same run took 97 s.
+Twenty cycles of the whole IP at ss_cold took 181 s of CPU with reltol = 1e-4, about 9 s a cycle against an estimate of 3 s, which would put dc_steps at 47 minutes a corner. With reltol = 1e-3 the same run took 97 s.
 
 ## Summing nodes ran away after reset at a large trim code
 In trim_range at code 0 the summing nodes of integrator 1 rose to 0.73 and then 1.1 V after the reset was released, and the drift read -20 mV where a positive offset was expected. During reset the inputs of ota1 were tied to VCMX and its outputs to each other, but 1.4 uA of trim current still drove the first stage into saturation, the output common mode left VCM and each Ci took a wrong common-mode charge. Once the CMFB pulled the outputs back, the summing nodes followed through Ci1 above the range of the PMOS pair, which then held them there. A reset switch across the first-stage outputs (TRP, TRN) of each OTA fixed it, and the drift became linear at 9.7 mV a cycle.
@@ -91,7 +91,7 @@ With M34 and M35 taking the sixteen mid-code units from each output, the range a
 The gate of the input switch reached 1.387 V above OUT at ff_hot, because the gate rose in well under a nanosecond while OUT still lagged IN by up to 0.8 V at the start of tracking. M6, which connects the boost capacitor to the gate, was made weak (0.3 um / 0.5 um). The gate now rises over a few ns, so OUT catches up first, and vgs_max reads 1.20 V at ff_hot, 1.14 V at tt and 1.06 V at ss_cold with the on-resistance and tracking unchanged (bootswitch_ron).
 
 ## Power-up latch of ota1 at ss_cold
-With the reset released at 1.37 us after a 0.5 us supply ramp, the summing nodes sat 128 mV above VCMX and the outputs 539 mV above VCM at the release, and the walk to the extreme ended at -0.735 V instead of -0.642 V. Ci1 lifts the summing nodes during the ramp, which turns off the PMOS pair and the NMOS switches to VCMX together. Two PMOS switches from the summing nodes to VCMX, on RSTB, conduct there. With them the same release gives 0.03 mV and 117 mV, and int1_step now holds the reset for 12 cycles and prints both errors before the release.
+With the reset released at 1.37 us after a 0.5 us supply ramp, the summing nodes sat 128 mV above VCMX and the outputs 539 mV above VCM at the release, and the walk to the extreme ended at -0.735 V instead of -0.642 V. Ci1 lifts the summing nodes during the ramp, which turns off the PMOS pair and the NMOS switches to VCMX together. Two PMOS switches from the summing nodes to VCMX, on INT_RSTB, conduct there. With them the same release gives 0.03 mV and 117 mV, and int1_step now holds the reset for 12 cycles and prints both errors before the release.
 
 ## Loop benches held the wrong phase levels
 The B-sources that held the phases read `v(VDD)*{2 - phase}`, which ngspice pasted as bare text, so P1 sat at 0.4 V in phase 2 at every corner. The expressions are bracketed. A 100 Mohm path from CMC to VCMB also latched ota1's outputs at VSS at ff_hot, because the CMFB switches leak several nA; CMC now gets VCMB plus the output common-mode error through 3.9 Mohm, close to what the refresh capacitors give on average.
