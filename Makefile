@@ -7,8 +7,9 @@ CELLS    := ota1 ota2 comparator clockgen trimdac bootswitch
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CORNER   ?= tt
 RAMP_RUN := build/signoff/hebdel.sim.ramp/spec/ramp/$(CORNER)
+STEP_RUN := build/signoff/step/spec/int1_step/tt
 
-.PHONY: all deps netlists symbols subckts layout layout-png test ramp speed signoff crossings calibration-codes clean
+.PHONY: all deps netlists symbols subckts layout layout-png test ramp step-plot speed signoff crossings calibration-codes clean
 
 all: netlists rtl
 
@@ -79,6 +80,14 @@ test: netlists rtl test-tcl test-rtl
 ramp: deps netlists rtl layout
 	signoff sim signoff/hebdel.toml ramp --corner $(CORNER)
 	tclsh scripts/plot_ramp.tcl $(RAMP_RUN)/density.txt build/plots/ramp_$(CORNER).png
+
+# INTEGRATOR-1 STEP
+# The full-scale step of int1_step at tt on the extracted integrator 1. The window is the
+# phase 2 that follows the walk to the state extreme (cycle 12 after 8 reset cycles). A missed
+# row does not stop the plot, but a missing step file does.
+step-plot: deps netlists rtl layout subckts
+	-signoff sim signoff/hebdel.toml int1_step --corner tt --out build/signoff/step
+	tclsh scripts/plot_step.tcl $(STEP_RUN)/step.txt doc/int1_step_tt.png 4660 4900
 
 # SIMULATION SPEED
 # Twenty cycles of the whole IP at ss_cold, which sets the lengths and time limits of the benches.

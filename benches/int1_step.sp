@@ -121,6 +121,9 @@ foreach ustep 1 -0.75 -1
     meas tran sn_min min v(xint1.sn) from=$&t_sum to=$&t_nom
     let sum_node_min_v = min(sp_min, sn_min)
     let settling_error_pct = 100*abs(v_nom - v_long)/abs(step_long)
+    set wr_singlescale
+    set wr_vecnames
+    wrdata step.txt vout v(xint1.sp) v(xint1.sn)
     print settling_error_pct sum_node_min_v v_start step_long
     echo "full_start = $&v_start"
     echo "full_end = $&v_nom"
