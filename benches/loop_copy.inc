@@ -1,5 +1,7 @@
 * Integrator 1 with its phases held, one copy for each injection of the ota1 loop benches.
 
+.include ../spice/hebdel_core.spice
+
 .subckt loop_copy VDD SP SN GP GN CMC CMG OUTP OUTN phase=2
 
 xint VDD 0 inp inn vrefp vrefn vcmx vcm ib OUTP OUTN SP SN GP GN CMC CMG
@@ -17,8 +19,14 @@ bvrefn vrefn_host 0 v = 0.5*v(VDD) - 0.4
 rvrefn vrefn_host vrefn 100
 rinp vcm_host inp 1k
 rinn vcm_host inn 1k
-iib VDD ib 2.5u
-rib VDD ib 10meg
+
+* BIAS
+* ota1 and the trim DAC take their currents from the IP's own mirrors, fed as on the board.
+xbias VDD 0 ibias vcmx_bias ib ib2 ibt ibe hebdel_bias
+bibias 0 ibias i = 5u*v(VDD)/{vdd}
+ribias ibias 0 10meg
+rib2 ib2 0 100k
+ribe ibe 0 100k
 
 * HELD PHASES
 * on1 is high in phase 1 and on2 in phase 2. Phase 2 integrates with D high, so VREFP is
@@ -45,8 +53,6 @@ rrstb VDD int_rstb 100
 * TRIM DAC AT CODE 16
 * HALF is high, so both outputs carry the same current.
 xtrim VDD 0 ibt trim4 trim3 trim2 trim1 trim0 half trn trp trimdac
-iibt VDD ibt 0.875u
-ribt VDD ibt 10meg
 rt4 VDD trim4 100
 rt3 trim3 0 100
 rt2 trim2 0 100

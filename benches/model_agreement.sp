@@ -19,13 +19,16 @@ rinn inn_host inn 1k
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(clk) v(inp) v(inn) v(dout) v(xdut.xcore.out1p) v(xdut.xcore.out1n) v(xdut.ctl_rst)
-tran 48.828125e-9 50.78125e-6 0 1e-9
+save v(clk) v(inp) v(inn) v(dout) v(xdut.xcore.out1p) v(xdut.xcore.out1n) v(xdut.int_rst)
+let tcyc = 390.625e-9
+let t_print = tcyc/8
+let t_stop = 130*tcyc
+tran $&t_print $&t_stop 0 1e-9
 let clk = v(clk)
 let vin = v(inp) - v(inn)
 let dout = v(dout)
 let int1 = v(xdut.xcore.out1p) - v(xdut.xcore.out1n)
-let rst = v(xdut.ctl_rst)
+let rst = v(xdut.int_rst)
 wrdata transistor.txt clk vin dout int1 rst
 .endc
 .end

@@ -1,11 +1,14 @@
 * Integrator 1 with its phases held for the noise analyses of the model parameters, as the
-* ota1 loop copy but with noiseless host resistors and bleeds. The bleeds are 1 Gohm, so
-* their corner sits near 40 Hz, below every band that is integrated.
+* ota1 loop copy but with noiseless host resistors and bleeds. The bleeds are 520 kohm,
+* the 1/(fs Cs1) that ties each summing node to VCMX in the running modulator. With 1 Gohm
+* the gate-current shot noise of the input pair and the phase-2 switches was integrated on
+* the floating summing nodes and read as 42 to 72 uV of flicker in the band, and the gate
+* leakage lifted the summing nodes 50 to 150 mV above VCMX.
 
 .subckt noise_copy VDD SP SN GP GN CMC CMG OUTP OUTN phase=2
 
 xint VDD 0 inp inn vrefp vrefn vcmx vcm ib OUTP OUTN SP SN GP GN CMC CMG
-+ p1 p1b p2 p2b ckin ckinb short grp_p grp_n grn_p grn_n gvc gvg rst rstb trp trn integrator1
++ p1 p1b p2 p2b ckin ckinb short grp_p grp_n grn_p grn_n gvc gvg int_rst int_rstb trp trn integrator1
 
 * HOST LEVELS
 * Each copy has its own, so no injection reaches another copy through a shared node.
@@ -41,19 +44,19 @@ rgrn_p grn_p 0 100 noisy=0
 rgrn_n on2 grn_n 100 noisy=0
 rgvc on1 gvc 100 noisy=0
 rgvg on2 gvg 100 noisy=0
-rrst rst 0 100 noisy=0
-rrstb VDD rstb 100 noisy=0
+rrst int_rst 0 100 noisy=0
+rrstb VDD int_rstb 100 noisy=0
 
 * TRIM DAC AT CODE 16
 * HALF is high, so both outputs carry the same current.
-xtrim VDD 0 ibt t4 t3 t2 t1 t0 half trn trp trimdac
+xtrim VDD 0 ibt trim4 trim3 trim2 trim1 trim0 half trn trp trimdac
 iibt VDD ibt 0.875u
 ribt VDD ibt 10meg noisy=0
-rt4 VDD t4 100 noisy=0
-rt3 t3 0 100 noisy=0
-rt2 t2 0 100 noisy=0
-rt1 t1 0 100 noisy=0
-rt0 t0 0 100 noisy=0
+rt4 VDD trim4 100 noisy=0
+rt3 trim3 0 100 noisy=0
+rt2 trim2 0 100 noisy=0
+rt1 trim1 0 100 noisy=0
+rt0 trim0 0 100 noisy=0
 rhalf VDD half 100 noisy=0
 
 * DC PATHS
@@ -67,8 +70,8 @@ rhalf VDD half 100 noisy=0
 * the summing nodes, which Mohm bleeds make negligible.
 bbleedp bleedp_host 0 v = 0.21*v(VDD) + (v(OUTP) - v(OUTN))/22
 bbleedn bleedn_host 0 v = 0.21*v(VDD) - (v(OUTP) - v(OUTN))/22
-rbleedp bleedp_host SP 1g noisy=0
-rbleedn bleedn_host SN 1g noisy=0
+rbleedp bleedp_host SP 520k noisy=0
+rbleedn bleedn_host SN 520k noisy=0
 
 * CMC sits between capacitors too. The refresh capacitors (50 fF each at 2.56 MHz) drive
 * it towards VCMB plus the output common-mode error through 3.9 Mohm on average, and so

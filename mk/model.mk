@@ -1,9 +1,17 @@
 # LOOP MODEL
-# The typical parameters default to the hand-typed test input. Point
-# MODEL_TT_PARAMS at the extracted tt file once it exists.
-.PHONY: sndr-levels spectrum test-model
+# The typical parameters come from the sndr_model bench at tt, whose block
+# simulations run on the extracted integrator 1.
+.PHONY: sndr-levels spectrum test-model model-params-tt
 
-MODEL_TT_PARAMS ?= tests/cases/model_params_tt.txt
+MODEL_TT_RUN := build/signoff/model_tt/spec/sndr_model/tt
+MODEL_TT_PARAMS ?= $(MODEL_TT_RUN)/model_params.txt
+
+model-params-tt: $(MODEL_TT_RUN)/model_params.txt
+
+$(MODEL_TT_RUN)/model_params.txt: scripts/model_params.tcl scripts/sndr_model.tcl
+	$(MAKE) netlists rtl layout subckts
+	-signoff sim signoff/hebdel.toml sndr_model --corner tt --out build/signoff/model_tt
+	@test -s $@
 MODEL_SOURCES := model/int_step.sv model/modulator.sv model/modulator_tb.sv
 
 sndr-levels: doc/sndr_levels.md

@@ -10,7 +10,7 @@ namespace eval model_agreement {
 }
 
 # RELEASE
-# The controller lowers CTL_RST just after a rising CLK edge, the one of the
+# The controller lowers INT_RST just after a rising CLK edge, the one of the
 # first cycle in which integrator 1 runs from zero. Rising edges are at
 # tcyc/2 + k tcyc. Returns that cycle's number k.
 proc model_agreement::release_cycle {wave threshold file_name} {
@@ -129,9 +129,10 @@ proc model_agreement::main {} {
   # MODEL
   # The model starts from zero in its cycle 0, which is the transistors' first
   # cycle after the release, and takes their input and bit from there on. Its
-  # noise is off, as the transient has none.
+  # noise is off, as the transient has none, and ota1_vos is the offset of the
+  # analog core at the stored code from its own block simulation.
   set params [file join $folder model_params.txt]
-  set figures [model_params::make $params 1]
+  set figures [model_params::make $params 1 1]
   set drive [file join $folder drive.txt]
   write_lines $drive [lmap row $transistor { format "%.9e %d" [lindex $row 0] [lindex $row 1] }]
   set out [file join $folder model]

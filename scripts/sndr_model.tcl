@@ -30,6 +30,30 @@ proc sndr_model::main {} {
   if {![regexp -line {^sndr_db = \S+$} $spectrum]} { error "sndr.tcl printed no sndr_db" }
 
   puts $spectrum
+
+  # FLICKER ESTIMATE
+  # The row counts thermal noise. ota1's flicker in the band is added here as
+  # white noise of the same in-band power, OSR times its variance per sample,
+  # for a second figure that gates nothing.
+  set flicker [expr {[dict get $figures noise1_flicker_estimate_uv] * 1e-6}]
+  set thermal [expr {[dict get $figures noise1_estimate_uv] * 1e-6}]
+  set total [expr {sqrt($thermal ** 2 + 128.0 * $flicker ** 2)}]
+  set flicker_params [file join $folder model_params_flicker.txt]
+  set text [values::read_text $params]
+  if {[regsub -line {^noise1_rms = \S+$} $text [format "noise1_rms = %.6g" $total] text] != 1} {
+    error "$params holds no single noise1_rms line"
+  }
+  set channel [open $flicker_params w]
+  puts -nonewline $channel $text
+  close $channel
+  set out [file join $folder model_flicker]
+  exec [info nameofexecutable] [file join $root scripts model_run.tcl] -params $flicker_params \
+      -cycles 65536 -level -6 -seed [seed] -out $out 2>@ stderr
+  set with_flicker [exec [info nameofexecutable] [file join $root scripts sndr.tcl] \
+                        [file join $out bits.txt] -osr 128 2>@ stderr]
+  if {![regexp -line {^sndr_db = (\S+)$} $with_flicker -> value]} { error "sndr.tcl printed no sndr_db" }
+  values::emit sndr_flicker_estimate_db $value
+
   dict for {name value} $figures { values::emit $name $value }
 }
 
