@@ -52,9 +52,12 @@ proc pins_of {cell} {
 # Place a cell with its left side at x, its top at y = 0 (edge top) or its bottom at y
 # (edge bottom); each of its pins, renamed by map, becomes a terminal that leaves its
 # right side within the corridor beside it. Returns the right end of the corridor.
-proc subcell {cell x y edge map} {
+# With columns, each pin drops in its own column of the corridor in that order, a "-"
+# is a VSS shield column down to the VSS track at yvss, and a pin mapped to "" stays
+# on a short labelled stub of its own.
+proc subcell {cell x y edge map {columns {}} {yvss 0}} {
     global PITCH
-    global bbox
+    global bbox reserved
     set bb $bbox($cell)
     set dx [expr {$x - [lindex $bb 0]}]
     set dy [expr {$edge eq "top" ? $y - [lindex $bb 3] : $y - [lindex $bb 1]}]
@@ -63,13 +66,45 @@ proc subcell {cell x y edge map} {
     select clear
     set pins [pins_of $cell]
     set xe [expr {$x + [lindex $bb 2] - [lindex $bb 0]}]
-    set width [expr {$PITCH * [llength $pins] + 0.6}]
+    if {$columns eq {}} {
+        set width [expr {$PITCH * [llength $pins] + 0.6}]
+        foreach p $pins {
+            lassign $p name px py
+            set px [expr {$px + $dx}]
+            term [dict get $map $name] [expr {$xe + 0.45}] [expr {$xe + $width}] [expr {$py + $dy}] stub:$px
+        }
+        return [expr {$xe + $width}]
+    }
+
+    # Corridor in explicit columns
+    set pitch 1.2
+    set top [expr {max(0, [tcl::mathfunc::max {*}[lmap p $pins {lindex $p 2}]]) + $dy + 0.5}]
     foreach p $pins {
         lassign $p name px py
-        set px [expr {$px + $dx}]
-        term [dict get $map $name] [expr {$xe + 0.45}] [expr {$xe + $width}] [expr {$py + $dy}] stub:$px
+        set at($name) [list [expr {$px + $dx}] [expr {$py + $dy}]]
     }
-    return [expr {$xe + $width}]
+    set i 0
+    foreach name $columns {
+        set xc [g [expr {$xe + 0.45 + $i * $pitch}]]
+        incr i
+        if {$name eq "-"} {
+            rect metal4 [expr {$xc - 0.15}] [expr {$yvss - 0.15}] [expr {$xc + 0.15}] $top
+            sq via3 $xc $yvss 0.2
+            lappend reserved [list $xc $yvss $top]
+            continue
+        }
+        lassign $at($name) px py
+        term [dict get $map $name] $xc $xc $py stub:$px
+        unset at($name)
+    }
+    foreach name [array names at] {
+        if {[dict get $map $name] ne ""} { error "$cell pin $name has no column" }
+        lassign $at($name) px py
+        rect metal3 [expr {$px - 0.3}] [expr {$py - 0.15}] [expr {$px + 0.3}] [expr {$py + 0.15}]
+        box values [g [expr {$px - 0.3}]]um [g [expr {$py - 0.15}]]um [g [expr {$px + 0.3}]]um [g [expr {$py + 0.15}]]um
+        label $name c metal3
+    }
+    return [expr {$xe + 0.45 + $i * $pitch + 0.15}]
 }
 
 # Unit capacitors in columns, each {kind top bottom} with kind up (joined on buses above),
@@ -136,16 +171,26 @@ select top cell
 box values 0 0 0 0
 reset_routes
 
-set pins {VDD VSS INP INN VREFP VREFN VCMX VCM IB OUTP OUTN SP SN GP GN CMC CMG
+# CMC and CMG stay on ota1's side, labelled on its pins, so that no clock runs beside them.
+set pins {VDD VSS INP INN VREFP VREFN VCMX VCM IB OUTP OUTN SP SN GP GN
     P1 P1B P2 P2B CKIN CKINB SHORT GRP_P GRP_N GRN_P GRN_N GVC GVG INT_RST INT_RSTB TRP TRN}
 set nets [concat $pins {LPP LPN RPP RPN}]
 
+# Tracks from the bottom up. Each matched pair shares its neighbours, VSS shields ("-")
+# part the summing nodes, the right plates, TRP and TRN, and GP and GN from the rest,
+# and the gate tracks of the plate switches sit below the plates they switch, so that
+# the drops of both sides run beside each other for the same length.
+set order {CKIN CKINB SHORT INP INN GRP_P GRP_N GRN_P GRN_N VREFP VREFN LPP LPN VCMX
+    GVC GVG INT_RSTB INT_RST - RPP RPN - SP SN - TRN TRP - GN GP VSS VDD OUTN OUTP
+    VCM IB P1 P1B P2 P2B}
 set yc 0.6
-set yt [expr {$yc + [channel [llength $nets]] + 0.6}]
+set yt [expr {$yc + [channel [llength $order]] + 0.6}]
+set yvss [g [expr {$yc + 0.45 + $TRACK * [lsearch $order VSS]}]]
 
 # Above the channel: ota1, then Ci1 as three rows of 4 + 4 columns.
 set x [subcell ota1 0 $yt bottom {VDD VDD VSS VSS INP GN INN GP OUTP OUTP OUTN OUTN VCM VCM
-    IB IB P1 P1 P1B P1B P2 P2 P2B P2B CMC CMC CMG CMG TRP TRP TRN TRN}]
+    IB IB P1 P1 P1B P1B P2 P2 P2B P2B CMC {} CMG {} TRP TRP TRN TRN} \
+    {P1 P2 P1B P2B IB VCM VDD - TRN TRP - INP INN - OUTN OUTP VSS} $yvss]
 set d {dummy {} {}}
 set ip {up SP OUTP}
 set in {down SN OUTN}
@@ -170,7 +215,7 @@ set switches [list \
 set xr [row [expr {$x + 2.0}] 0 top $switches]
 
 set xe [expr {max($xr, $x2) + 1.0}]
-route $yc $nets $xe $pins
+route $yc $nets $xe $pins {} $order
 paint_vias
 select top cell
 puts "integrator1 box [box values]"

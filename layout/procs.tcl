@@ -18,8 +18,9 @@ set GAP 1.6    ;# between the guard rings of neighbours, so that n-wells stay 0.
 # One cell's terminals {net xa xb y layer avoid}, drops {x y0 y1}, track extents,
 # pending vias, resistor bodies and generated cells.
 proc reset_routes {} {
-    global terms drops tracks vias resistors made
+    global terms drops tracks vias resistors made reserved
     set made {}
+    set reserved {}
     set vias {}
     set resistors {}
     set terms {}
@@ -137,7 +138,9 @@ proc mos {name type w l nf x y edge d g s b} {
             sq via2 $xv2 $yv 0.2
             set xe [expr {$sg < 0 ? $xl : $xr}]
             rect metal3 [expr {min($xv2 - $sg * 0.15, $xe)}] [expr {$yv - 0.15}] [expr {max($xv2 - $sg * 0.15, $xe)}] [expr {$yv + 0.15}]
-            term $net [expr {min($xv2, $xe) + 0.15}] [expr {max($xv2, $xe) - 0.15}] $yv m3 [list $xv2]
+            set ends [list [expr {min($xv2, $xe) + 0.15}] [expr {max($xv2, $xe) - 0.15}]]
+            if {$sg > 0} { set ends [lreverse $ends] }
+            term $net {*}$ends $yv m3 [list $xv2]
         }
         set yg [expr {$cd + $w / 2.0 + 0.22}]
     } elseif {$nf == 1} {
@@ -148,7 +151,7 @@ proc mos {name type w l nf x y edge d g s b} {
         rect metal3 $xl [expr {$cy - 0.15}] [expr {$x0 + 0.1}] [expr {$cy + 0.15}]
         rect metal3 [expr {$x1 - 0.1}] [expr {$cy - 0.15}] $xr [expr {$cy + 0.15}]
         term $d [expr {$xl + 0.15}] [expr {$x0 - 0.25}] $cy m3
-        term $s [expr {$x1 + 0.25}] [expr {$xr - 0.15}] $cy m3
+        term $s [expr {$xr - 0.15}] [expr {$x1 + 0.25}] $cy m3
     } else {
         foreach {net dy k0} [list $d 0.35 0 $s -0.35 1] {
             set yb [expr {$cy + $dy}]
@@ -158,7 +161,9 @@ proc mos {name type w l nf x y edge d g s b} {
                 sq via2 [lindex $avoid end] $yb 0.2
             }
             rect metal3 $xl [expr {$yb - 0.15}] $xr [expr {$yb + 0.15}]
-            term $net [expr {$xl + 0.15}] [expr {$xr - 0.15}] $yb m3 $avoid
+            set ends [list [expr {$xl + 0.15}] [expr {$xr - 0.15}]]
+            if {$k0 == 1} { set ends [lreverse $ends] }
+            term $net {*}$ends $yb m3 $avoid
         }
     }
     # Gate: Metal2 from the gate contacts up across the ring, A single finger's lower
@@ -173,7 +178,7 @@ proc mos {name type w l nf x y edge d g s b} {
     }
     sq via2 $xg $yt 0.2
     rect metal3 $xl [expr {$yt - 0.15}] $xr [expr {$yt + 0.15}]
-    term $g [expr {$xl + 0.15}] [expr {$xr - 0.15}] $yt m3 [list $xg]
+    term $g [expr {$cx + 0.3}] [expr {$xr - 0.15}] $yt m3 [list $xg]
     ring_tap [expr {$cx + 0.6}] [expr {$cy - $hy}] $xl $xr $b
     return $sw
 }
@@ -302,9 +307,10 @@ proc free {x y0 y1} {
 # Tracks in the channel from yc up, one per net in nets, and every terminal's drop to
 # its track. Nets in rails have a track of their own at the height given instead, outside
 # the rows. Nets in export run to the right side xe, where they are labelled. Track orders
-# are tried until every drop finds a free column.
-proc route {yc nets xe export {rails {}}} {
-    global terms drops tracks TRACK QUIET NOISY
+# are tried until every drop finds a free column, unless fixed gives the tracks from the
+# bottom up; a "-" in it is a VSS shield track, tied to VSS beyond xe.
+proc route {yc nets xe export {rails {}} {fixed {}}} {
+    global terms drops tracks TRACK QUIET NOISY reserved
     # Nets used mostly below the channel get the lower tracks.
     foreach net $nets { set score($net) 0.0; set count($net) 0 }
     foreach t $terms {
@@ -314,11 +320,16 @@ proc route {yc nets xe export {rails {}}} {
     }
     set channel_nets [lmap n $nets {expr {[dict exists $rails $n] ? [continue] : $n}}]
     expr {srand(7)}
-    set order [lsort -real -index 0 [lmap t $terms {list [expr {[lindex $t 2] - [lindex $t 1]}] $t}]]
-    for {set attempt 0} {$attempt < 400} {incr attempt} {
+    set order [lsort -real -index 0 [lmap t $terms {list [expr {abs([lindex $t 2] - [lindex $t 1])}] $t}]]
+    if {$fixed ne {}} {
+        set given [lsort [lsearch -all -inline -not -exact $fixed -]]
+        if {$given ne [lsort $channel_nets]} { error "track order does not list the channel nets: $given" }
+    }
+    for {set attempt 0} {$attempt < ($fixed eq {} ? 400 : 1)} {incr attempt} {
         set spread [expr {$attempt == 0 ? 0.0 : 0.1 + $attempt / 200.0}]
         set keyed [lmap net $channel_nets {list [expr {$score($net) / max(1, $count($net)) + $spread * (rand() - 0.5)}] $net}]
         set sorted [lmap k [lsort -real -index 0 $keyed] {lindex $k 1}]
+        if {$fixed ne {}} { set sorted $fixed }
         set crowded 0
         foreach a [lrange $sorted 0 end-1] b [lrange $sorted 1 end] {
             if {($a in $QUIET && $b in $NOISY) || ($a in $NOISY && $b in $QUIET)} { set crowded 1 }
@@ -326,12 +337,14 @@ proc route {yc nets xe export {rails {}}} {
         if {$crowded} { set failed "a quiet net beside a switched one"; continue }
         set i 0
         array unset ty
+        set shields {}
         foreach net $sorted {
-            set ty($net) [g [expr {$yc + 0.45 + $TRACK * $i}]]
+            set y [g [expr {$yc + 0.45 + $TRACK * $i}]]
+            if {$net eq "-"} { lappend shields $y } else { set ty($net) $y }
             incr i
         }
         dict for {n y} $rails { set ty($n) $y }
-        set drops {}
+        set drops $reserved
         set placed {}
         set failed ""
         foreach item $order {
@@ -340,7 +353,9 @@ proc route {yc nets xe export {rails {}}} {
             set y0 [expr {min($y, $yt)}]
             set y1 [expr {max($y, $yt)}]
             set found ""
-            for {set x $xa} {$x <= $xb + 0.001} {set x [g [expr {$x + 0.05}]]} {
+            # A range given from right to left is searched from its right end.
+            set dir [expr {$xa <= $xb ? 0.05 : -0.05}]
+            for {set x $xa} {($x - $xb) * $dir <= 0.001} {set x [g [expr {$x + $dir}]]} {
                 set clear 1
                 foreach v $avoid { if {abs($v - $x) < 0.25} { set clear 0 } }
                 if {$clear && [free $x $y0 $y1]} { set found $x; break }
@@ -390,6 +405,21 @@ proc route {yc nets xe export {rails {}}} {
             box values [g [expr {$xe - 0.3}]]um [g [expr {$ty($net) - 0.15}]]um [g $xe]um [g [expr {$ty($net) + 0.15}]]um
             label $net c metal3
         }
+    }
+    # Shield tracks span the channel and meet a Metal4 tie to VSS beyond xe.
+    if {$shields ne {}} {
+        set xt [expr {$xe + 0.45}]
+        set x0 $xe
+        foreach net $nets {
+            if {$tracks($net) ne {}} { set x0 [expr {min($x0, [tcl::mathfunc::min {*}$tracks($net)])}] }
+        }
+        set ys [concat $shields $ty(VSS)]
+        foreach y $ys {
+            rect metal3 [expr {$x0 - 0.15}] [expr {$y - 0.15}] [expr {$xt + 0.3}] [expr {$y + 0.15}]
+            sq via3 $xt $y 0.2
+        }
+        rect metal4 [expr {$xt - 0.15}] [expr {[tcl::mathfunc::min {*}$ys] - 0.15}] \
+            [expr {$xt + 0.15}] [expr {[tcl::mathfunc::max {*}$ys] + 0.15}]
     }
     return [array get ty]
 }
