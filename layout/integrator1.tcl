@@ -1,11 +1,11 @@
 # INTEGRATOR1 LAYOUT
 # bootswitch as a cell, then integrator1 (spice/integrator1.spice) around instances of
 # ota1 and bootswitch. Run by `make layout` in build/layout after ota1.tcl. Above the
-# routing channel: ota1 and the Ci1 array; below it: the Cs1 row, the two input switches
-# and the kit switches, the INP half left of the INN half. Each subcell's pins leave its
-# right side on Metal3 at the heights that its saved labels give. In both capacitor
-# arrays the INP columns join on buses above them and the INN columns on buses below,
-# with a dummy column at each end.
+# routing channel: ota1 and the Ci1 array; below it: the Cs1 array, the two input
+# switches and the kit switches, the INP half left of the INN half, whose N-side devices
+# are mirrored. Each subcell's pins leave its right side on Metal3 at the heights that
+# its saved labels give. In both capacitor arrays the INP rows join on buses left of
+# them and the INN rows on buses right of them, with a dummy row above and below.
 source [file join [file dirname [info script]] procs.tcl]
 set P sg13_lv_pmos
 set N sg13_lv_nmos
@@ -107,57 +107,76 @@ proc subcell {cell x y edge map {columns {}} {yvss 0}} {
     return [expr {$xe + 0.45 + $i * $pitch + 0.15}]
 }
 
-# Unit capacitors in columns, each {kind top bottom} with kind up (joined on buses above),
-# down (buses below) or dummy (plates shorted to VSS below). x0, y0: lower left plate edge.
-proc cap_array {name x0 y0 rows cols} {
+# Unit capacitors in rows from the bottom up, each {kind top bottom} with kind left
+# (plates joined on buses left of the array), right (buses on its right) or dummy (both
+# plates on VSS). Both sides' buses span every active row and reach past the array
+# towards the channel (side below or above), so that each side's bus passes the same
+# rows of the other side. x0, y0: lower left corner of the first unit.
+proc cap_rows {name x0 y0 cols rows side} {
     set h 7.03
     set pitch 16.46
-    set ya [expr {$y0 + $rows * $pitch - 2.4}]
-    set c 0
-    foreach col $cols {
-        lassign $col kind top bot
-        set cx [expr {$x0 + $h + $c * $pitch}]
-        for {set r 0} {$r < $rows} {incr r} {
-            set cy [expr {$y0 + $h + $r * $pitch}]
+    set xa [expr {$x0 + $cols * $pitch - 2.4}]
+    set ya [expr {$y0 + [llength $rows] * $pitch - 2.4}]
+    set sgn [expr {$side eq "below" ? -1 : 1}]
+    set yedge [expr {$side eq "below" ? $y0 : $ya}]
+    # The dummies' VSS drop runs down the middle gap, under every row alike.
+    set xg [expr {$x0 + ($cols / 2) * $pitch - 1.2}]
+    set active {}
+    set dummies {}
+    set r 0
+    foreach row $rows {
+        lassign $row kind top bot
+        set cy [expr {$y0 + $h + $r * $pitch}]
+        for {set c 0} {$c < $cols} {incr c} {
+            set cx [expr {$x0 + $h + $c * $pitch}]
             box values [g [expr {$cx - $h}]]um [g [expr {$cy - $h}]]um [g [expr {$cx - $h}]]um [g [expr {$cy - $h}]]um
             magic::gencell sg13g2::cap_cmim ${name}_${c}_$r w 12.86 l 12.86
             made ${name}_${c}_$r
         }
-        # Plates of a column joined: Metal5 through, TopMetal1 strip across the gaps.
+        # Plates of a row joined: Metal5 through, TopMetal1 strip across the gaps.
         switch $kind {
-            up {
-                rect metal5 [expr {$cx - $h}] $y0 [expr {$cx + $h}] [expr {$ya + 2.5}]
-                rect metal6 [expr {$cx - 2}] [expr {$y0 + 1}] [expr {$cx + 2}] [expr {$ya + 6.5}]
-                lappend ups $cx
-                set upnets [list $top $bot]
+            left {
+                rect metal5 [expr {$x0 - 2.5}] [expr {$cy - $h}] $xa [expr {$cy + $h}]
+                rect metal6 [expr {$x0 - 6.5}] [expr {$cy - 2}] [expr {$xa - 1}] [expr {$cy + 2}]
+                set nets(left) [list $top $bot]
+                lappend active $cy
             }
-            down {
-                rect metal5 [expr {$cx - $h}] [expr {$y0 - 2.5}] [expr {$cx + $h}] $ya
-                rect metal6 [expr {$cx - 2}] [expr {$y0 - 6.5}] [expr {$cx + 2}] [expr {$ya - 1}]
-                lappend downs $cx
-                set downnets [list $top $bot]
+            right {
+                rect metal5 $x0 [expr {$cy - $h}] [expr {$xa + 2.5}] [expr {$cy + $h}]
+                rect metal6 [expr {$x0 + 1}] [expr {$cy - 2}] [expr {$xa + 6.5}] [expr {$cy + 2}]
+                set nets(right) [list $top $bot]
+                lappend active $cy
             }
             dummy {
-                rect metal5 [expr {$cx - $h}] [expr {$y0 - 3.0}] [expr {$cx + $h}] $ya
-                rect metal6 [expr {$cx - 2}] [expr {$y0 - 3.0}] [expr {$cx + 2}] [expr {$ya - 1}]
-                sq via5 $cx [expr {$y0 - 1.5}] 0.62
-                term VSS [expr {$cx - 6.5}] [expr {$cx + 6.5}] [expr {$y0 - 1.5}] m5 [list $cx $cx $cx]
+                rect metal5 $x0 [expr {$cy - $h}] $xa [expr {$cy + $h}]
+                rect metal6 [expr {$x0 + 1}] [expr {$cy - 2}] [expr {$xa - 1}] [expr {$cy + 2}]
+                sq via5 $xg [expr {$cy + 1.2}] 0.62
+                lappend dummies $cy
             }
         }
-        incr c
+        incr r
     }
-    # Buses: Metal5 for the bottom plates next to the array, TopMetal1 beyond it.
-    foreach {xs nets sgn yedge} [list $ups $upnets 1 $ya $downs $downnets -1 $y0] {
-        set xa [expr {[tcl::mathfunc::min {*}$xs] - 2}]
-        set xb [expr {[tcl::mathfunc::max {*}$xs] + 2}]
-        set m5 [expr {$yedge + $sgn * 1.75}]
-        set m6 [expr {$yedge + $sgn * 5.0}]
-        rect metal5 $xa [expr {$m5 - 0.75}] $xb [expr {$m5 + 0.75}]
-        rect metal6 $xa [expr {$m6 - 1.5}] $xb [expr {$m6 + 1.5}]
-        term [lindex $nets 1] [expr {$xa + 0.5}] [expr {$xb - 0.5}] $m5 m5
-        term [lindex $nets 0] [expr {$xa + 1.0}] [expr {$xb - 1.0}] $m6 m6
+
+    # Dummies: one drop from the row farthest from the channel, a via on each other
+    set far [expr {$side eq "below" ? [tcl::mathfunc::max {*}$dummies] : [tcl::mathfunc::min {*}$dummies]}]
+    term VSS $xg $xg [expr {$far - 1.2}] m5
+    foreach cy $dummies {
+        if {$cy != $far} { sq via4 $xg [expr {$cy - 1.2}] 0.2 }
     }
-    return [expr {$x0 + [llength $cols] * $pitch - 2.4}]
+
+    # Buses: Metal5 next to the array, TopMetal1 beyond it
+    set lo [expr {[tcl::mathfunc::min {*}$active] - $h}]
+    set hi [expr {[tcl::mathfunc::max {*}$active] + $h}]
+    set y5 [expr {$yedge + $sgn * 1.75}]
+    set y6 [expr {$yedge + $sgn * 4.0}]
+    foreach {key x5 x6} [list left [expr {$x0 - 1.75}] [expr {$x0 - 5.0}] right [expr {$xa + 1.75}] [expr {$xa + 5.0}]] {
+        lassign $nets($key) top bot
+        rect metal5 [expr {$x5 - 0.75}] [expr {min($lo, $y5 - 0.5)}] [expr {$x5 + 0.75}] [expr {max($hi, $y5 + 0.5)}]
+        rect metal6 [expr {$x6 - 1.5}] [expr {min($lo, $y6 - 0.4)}] [expr {$x6 + 1.5}] [expr {max($hi, $y6 + 1.4)}]
+        term $bot $x5 $x5 $y5 m5
+        term $top $x6 $x6 $y6 m6
+    }
+    return [expr {$xa + 6.5}]
 }
 
 foreach cell {ota1 bootswitch} {
@@ -187,20 +206,20 @@ set yc 0.6
 set yt [expr {$yc + [channel [llength $order]] + 0.6}]
 set yvss [g [expr {$yc + 0.45 + $TRACK * [lsearch $order VSS]}]]
 
-# Above the channel: ota1, then Ci1 as three rows of 4 + 4 columns.
+# Above the channel: ota1, then Ci1 as rows of 6 in the order INP, INN, INN, INP.
 set x [subcell ota1 0 $yt bottom {VDD VDD VSS VSS INP GN INN GP OUTP OUTP OUTN OUTN VCM VCM
     IB IB P1 P1 P1B P1B P2 P2 P2B P2B CMC {} CMG {} TRP TRP TRN TRN} \
     {P1 P2 P1B P2B IB VCM VDD - TRN TRP - INP INN - OUTN OUTP VSS} $yvss]
 set d {dummy {} {}}
-set ip {up SP OUTP}
-set in {down SN OUTN}
-set x2 [cap_array ci [expr {$x + 4.0}] [expr {$yt + 6.6}] 3 [list $d $ip $in $ip $in $in $ip $in $ip $d]]
+set ip {left SP OUTP}
+set in {right SN OUTN}
+set x2 [cap_rows ci [expr {$x + 10.5}] [expr {$yt + 6.6}] 6 [list $d $ip $in $in $ip $d] below]
 
-# Below the channel: Cs1 as one row (3 + 3 units), whose upper buses end 0.6 um under
+# Below the channel: Cs1 as an INP row and an INN row of 3, whose buses end 0.6 um under
 # the channel, then the two input switches and the kit switches, tops at y = 0.
-set cp {up RPP LPP}
-set cn {down RPN LPN}
-set x1 [cap_array cs 0 -21.2 1 [list $d $cp $cn $cn $cp $cp $cn $d]]
+set cp {left RPP LPP}
+set cn {right RPN LPN}
+set x1 [cap_rows cs 7.0 -69.44 3 [list $d $cp $cn $d] above]
 set x [subcell bootswitch [expr {$x1 + 4.0}] 0 top {VDD VDD VSS VSS CK CKIN CKB CKINB IN INP OUT LPP}]
 set x [subcell bootswitch [expr {$x + 2.0}] 0 top {VDD VDD VSS VSS CK CKIN CKB CKINB IN INN OUT LPN}]
 set switches [list \
@@ -209,9 +228,9 @@ set switches [list \
     "mos MVGP $N 2 0.13 1 RPP GVG SP VSS" "mos MRHP $P 1 0.13 1 SP INT_RSTB VCMX VDD" \
     "mos MRSIN $N 1 0.13 1 SP INT_RST SN VSS" "mos MRSON $N 4 0.5 1 OUTP INT_RST OUTN VSS" \
     "mos MRSOP $P 4 0.5 2 OUTP INT_RSTB OUTN VDD" "mos MRSTR $N 1 0.13 1 TRP INT_RST TRN VSS" \
-    "mos MRHN $P 1 0.13 1 SN INT_RSTB VCMX VDD" "mos MVGN $N 2 0.13 1 RPN GVG SN VSS" \
-    "mos MVCN $N 2 0.13 1 RPN GVC VCMX VSS" "mos MRNN $N 3 0.13 1 LPN GRN_N VREFN VSS" \
-    "mos MRPN $P 4 0.13 2 LPN GRP_N VREFP VDD" "mos MSHN $N 1 0.13 1 LPN SHORT VREFN VSS"]
+    "mos MRHN $P 1 0.13 1 VCMX INT_RSTB SN VDD" "mos MVGN $N 2 0.13 1 SN GVG RPN VSS" \
+    "mos MVCN $N 2 0.13 1 VCMX GVC RPN VSS" "mos MRNN $N 3 0.13 1 VREFN GRN_N LPN VSS" \
+    "mos MRPN $P 4 0.13 2 LPN GRP_N VREFP VDD" "mos MSHN $N 1 0.13 1 VREFN SHORT LPN VSS"]
 set xr [row [expr {$x + 2.0}] 0 top $switches]
 
 set xe [expr {max($xr, $x2) + 1.0}]

@@ -70,8 +70,8 @@ xci_n11 SN OUTN cap_cmim w=12.86u l=12.86u m=1
 xci_n12 SN OUTN cap_cmim w=12.86u l=12.86u m=1
 
 * DUMMY CAPACITORS
-* One dummy column at each end of the Cs1 row (2 units) and of the Ci1 array (3 units
-* each), both plates on VSS, as drawn.
+* One dummy row below and one above each array, 3 units each for Cs1 and 6 each for
+* Ci1, both plates on VSS, as drawn.
 xcd_1 VSS VSS cap_cmim w=12.86u l=12.86u m=1
 xcd_2 VSS VSS cap_cmim w=12.86u l=12.86u m=1
 xcd_3 VSS VSS cap_cmim w=12.86u l=12.86u m=1
@@ -80,6 +80,16 @@ xcd_5 VSS VSS cap_cmim w=12.86u l=12.86u m=1
 xcd_6 VSS VSS cap_cmim w=12.86u l=12.86u m=1
 xcd_7 VSS VSS cap_cmim w=12.86u l=12.86u m=1
 xcd_8 VSS VSS cap_cmim w=12.86u l=12.86u m=1
+xcd_9 VSS VSS cap_cmim w=12.86u l=12.86u m=1
+xcd_10 VSS VSS cap_cmim w=12.86u l=12.86u m=1
+xcd_11 VSS VSS cap_cmim w=12.86u l=12.86u m=1
+xcd_12 VSS VSS cap_cmim w=12.86u l=12.86u m=1
+xcd_13 VSS VSS cap_cmim w=12.86u l=12.86u m=1
+xcd_14 VSS VSS cap_cmim w=12.86u l=12.86u m=1
+xcd_15 VSS VSS cap_cmim w=12.86u l=12.86u m=1
+xcd_16 VSS VSS cap_cmim w=12.86u l=12.86u m=1
+xcd_17 VSS VSS cap_cmim w=12.86u l=12.86u m=1
+xcd_18 VSS VSS cap_cmim w=12.86u l=12.86u m=1
 
 * DIFFERENTIAL RESET
 * One switch across the OTA inputs and one across the outputs. A switch across each Ci
