@@ -29,7 +29,8 @@ set yt [expr {$yc + [channel [llength $nets]] + 0.6}]
 set xb [row_centred 0 top $bot]
 set xb [expr {max($xb, [row_centred $yt bottom $top])}]
 route $yc $nets [expr {$xb + 1.0}] $pins \
-    [list VSS [expr {-[row_height $bot] - 1.0}] VDD [expr {$yt + [row_height $top] + 1.0}]]
+    [list VSS [expr {-[row_height $bot] - 1.0}] VDD [expr {$yt + [row_height $top] + 1.0}]] \
+    {DISCHARGE BOTTOM CKB IN GATE CK OUT TOPGATE TOP}
 paint_vias
 select top cell
 puts "bootswitch box [box values]"

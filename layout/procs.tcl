@@ -307,70 +307,51 @@ proc free {x y0 y1} {
     return 1
 }
 
-# Tracks in the channel from yc up, one per net in nets, and every terminal's drop to
-# its track. Nets in rails have a track of their own at the height given instead, outside
-# the rows. Nets in export run to the right side xe, where they are labelled. Track orders
-# are tried until every drop finds a free column, unless fixed gives the tracks from the
-# bottom up; a "-" in it is a VSS shield track, tied to VSS beyond xe.
-proc route {yc nets xe export {rails {}} {fixed {}}} {
+# Tracks in the channel from yc up in the order given, bottom first, and every terminal's
+# drop to its track. A "-" in order is a VSS shield track, tied to VSS beyond xe. Nets in
+# rails have a track of their own at the height given instead, outside the rows. Nets in
+# export run to the right side xe, where they are labelled.
+proc route {yc nets xe export rails order} {
     global terms drops tracks TRACK QUIET NOISY reserved
-    # Nets used mostly below the channel get the lower tracks.
-    foreach net $nets { set score($net) 0.0; set count($net) 0 }
-    foreach t $terms {
-        set net [lindex $t 0]
-        set score($net) [expr {$score($net) + ([lindex $t 3] > $yc ? 1 : -1)}]
-        incr count($net)
-    }
     set channel_nets [lmap n $nets {expr {[dict exists $rails $n] ? [continue] : $n}}]
-    expr {srand(7)}
-    set order [lsort -real -index 0 [lmap t $terms {list [expr {abs([lindex $t 2] - [lindex $t 1])}] $t}]]
-    if {$fixed ne {}} {
-        set given [lsort [lsearch -all -inline -not -exact $fixed -]]
-        if {$given ne [lsort $channel_nets]} { error "track order does not list the channel nets: $given" }
+    set given [lsort [lsearch -all -inline -not -exact $order -]]
+    if {$given ne [lsort $channel_nets]} { error "track order does not list the channel nets: $given" }
+    foreach a [lrange $order 0 end-1] b [lrange $order 1 end] {
+        if {($a in $QUIET && $b in $NOISY) || ($a in $NOISY && $b in $QUIET)} {
+            error "$a beside $b in the channel"
+        }
     }
-    for {set attempt 0} {$attempt < ($fixed eq {} ? 400 : 1)} {incr attempt} {
-        set spread [expr {$attempt == 0 ? 0.0 : 0.1 + $attempt / 200.0}]
-        set keyed [lmap net $channel_nets {list [expr {$score($net) / max(1, $count($net)) + $spread * (rand() - 0.5)}] $net}]
-        set sorted [lmap k [lsort -real -index 0 $keyed] {lindex $k 1}]
-        if {$fixed ne {}} { set sorted $fixed }
-        set crowded 0
-        foreach a [lrange $sorted 0 end-1] b [lrange $sorted 1 end] {
-            if {($a in $QUIET && $b in $NOISY) || ($a in $NOISY && $b in $QUIET)} { set crowded 1 }
-        }
-        if {$crowded} { set failed "a quiet net beside a switched one"; continue }
-        set i 0
-        array unset ty
-        set shields {}
-        foreach net $sorted {
-            set y [g [expr {$yc + 0.45 + $TRACK * $i}]]
-            if {$net eq "-"} { lappend shields $y } else { set ty($net) $y }
-            incr i
-        }
-        dict for {n y} $rails { set ty($n) $y }
-        set drops $reserved
-        set placed {}
-        set failed ""
-        foreach item $order {
-            lassign [lindex $item 1] net xa xb y layer avoid
-            set yt $ty($net)
-            set y0 [expr {min($y, $yt)}]
-            set y1 [expr {max($y, $yt)}]
-            set found ""
-            # A range given from right to left is searched from its right end.
-            set dir [expr {$xa <= $xb ? 0.05 : -0.05}]
-            for {set x $xa} {($x - $xb) * $dir <= 0.001} {set x [g [expr {$x + $dir}]]} {
-                set clear 1
-                foreach v $avoid { if {abs($v - $x) < 0.25} { set clear 0 } }
-                if {$clear && [free $x $y0 $y1]} { set found $x; break }
-            }
-            if {$found eq ""} { set failed "$net at $xa..$xb, y $y"; break }
-            lappend drops [list $found $y0 $y1]
-            lappend placed [list $net $found $y $yt $layer]
-        }
-        if {$failed eq ""} break
+
+    # Tracks
+    set i 0
+    set shields {}
+    foreach net $order {
+        set y [g [expr {$yc + 0.45 + $TRACK * $i}]]
+        if {$net eq "-"} { lappend shields $y } else { set ty($net) $y }
+        incr i
     }
-    if {$failed ne ""} { error "no free column for $failed" }
-    puts "route: $attempt retries"
+    dict for {n y} $rails { set ty($n) $y }
+
+    # Drops, the most constrained terminal first, each in the first free column of its range
+    set drops $reserved
+    set placed {}
+    foreach item [lsort -real -index 0 [lmap t $terms {list [expr {abs([lindex $t 2] - [lindex $t 1])}] $t}]] {
+        lassign [lindex $item 1] net xa xb y layer avoid
+        set yt $ty($net)
+        set y0 [expr {min($y, $yt)}]
+        set y1 [expr {max($y, $yt)}]
+        set found ""
+        # A range given from right to left is searched from its right end.
+        set dir [expr {$xa <= $xb ? 0.05 : -0.05}]
+        for {set x $xa} {($x - $xb) * $dir <= 0.001} {set x [g [expr {$x + $dir}]]} {
+            set clear 1
+            foreach v $avoid { if {abs($v - $x) < 0.25} { set clear 0 } }
+            if {$clear && [free $x $y0 $y1]} { set found $x; break }
+        }
+        if {$found eq ""} { error "no free column for $net at $xa..$xb, y $y" }
+        lappend drops [list $found $y0 $y1]
+        lappend placed [list $net $found $y $yt $layer]
+    }
     foreach pl $placed {
         lassign $pl net x y yt layer
         set ylo [expr {min($y, $yt) - ($layer eq "m6" && $y < $yt ? 0.75 : 0.15)}]
