@@ -229,9 +229,9 @@ set switches [list \
     "mos MVGP $N 2 0.13 1 RPP GVG SP VSS" "mos MRHP $P 1 0.13 1 SP INT_RSTB VCMX VDD" \
     "mos MRSIN $N 1 0.13 1 SP INT_RST SN VSS" "mos MRSON $N 4 0.5 1 OUTP INT_RST OUTN VSS" \
     "mos MRSOP $P 4 0.5 2 OUTP INT_RSTB OUTN VDD" "mos MRSTR $N 1 0.13 1 TRP INT_RST TRN VSS" \
-    "mos MRHN $P 1 0.13 1 VCMX INT_RSTB SN VDD" "mos MVGN $N 2 0.13 1 SN GVG RPN VSS" \
-    "mos MVCN $N 2 0.13 1 VCMX GVC RPN VSS" "mos MRNN $N 3 0.13 1 VREFN GRN_N LPN VSS" \
-    "mos MRPN $P 4 0.13 2 LPN GRP_N VREFP VDD" "mos MSHN $N 1 0.13 1 VREFN SHORT LPN VSS"]
+    "mos MRHN $P 1 0.13 1 SN INT_RSTB VCMX VDD" "mos MVGN $N 2 0.13 1 RPN GVG SN VSS" \
+    "mos MVCN $N 2 0.13 1 RPN GVC VCMX VSS" "mos MRNN $N 3 0.13 1 LPN GRN_N VREFN VSS" \
+    "mos MRPN $P 4 0.13 2 LPN GRP_N VREFP VDD" "mos MSHN $N 1 0.13 1 LPN SHORT VREFN VSS"]
 set xr [row [expr {$x + 2.0}] 0 top $switches]
 
 set xe [expr {max($xr, $x2) + 1.0}]

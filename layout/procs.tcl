@@ -179,9 +179,13 @@ proc mos {name type w l nf x y edge d g s b} {
     sq via2 $xg $yt 0.2
     rect metal3 $xl [expr {$yt - 0.15}] $xr [expr {$yt + 0.15}]
     # Drain drops are sought from the left end, source drops from the right end and the
-    # gate drop from just right of the centre, so that a switch's gate drop runs beside
-    # neither of its plates.
-    term $g [expr {$cx + 0.3}] [expr {$xr - 0.15}] $yt m3 [list $xg]
+    # gate drop from the centre (over a single finger's contact), so that a switch's gate
+    # drop runs beside neither of its plates.
+    if {$nf == 1} {
+        term $g $cx [expr {$xr - 0.15}] $yt m3
+    } else {
+        term $g [expr {$cx + 0.3}] [expr {$xr - 0.15}] $yt m3 [list $xg]
+    }
     ring_tap [expr {$cx + 0.6}] [expr {$cy - $hy}] $xl $xr $b
     return $sw
 }
