@@ -15,8 +15,8 @@ set QUIET {CMC CMG GP GN SP SN}
 set NOISY {P1 P1B P2 P2B CKIN CKINB SHORT GRP_P GRP_N GRN_P GRN_N GVC GVG INT_RST INT_RSTB}
 set GAP 1.6    ;# between the guard rings of neighbours, so that n-wells stay 0.62 um apart
 
-# One cell's terminals {net xa xb y layer avoid}, drops {x y0 y1}, track extents,
-# pending vias, resistor bodies and generated cells.
+# One cell's terminals {net xa xb y layer avoid}, drops {x y0 y1}, columns reserved
+# before routing (as drops), track extents, pending vias, resistor bodies and generated cells.
 proc reset_routes {} {
     global terms drops tracks vias resistors made reserved
     set made {}
@@ -89,8 +89,8 @@ proc sq {layer x y s} {
     rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
 }
 
-# A terminal: drops may land anywhere from xa to xb at height y, but not on the vias
-# at the x positions in avoid.
+# A terminal: its drop lands at the first free place from xa towards xb at height y, but
+# not on the vias at the x positions in avoid.
 proc term {net xa xb y layer {avoid {}}} {
     global terms
     if {$net ne ""} { lappend terms [list $net [g $xa] [g $xb] [g $y] $layer $avoid] }
@@ -448,7 +448,7 @@ proc spec_nets {first specs} {
             cap { set ns [lrange $spec 3 4] }
             default { set ns {} }
         }
-        foreach n $ns { if {[lsearch $nets $n] < 0} { lappend nets $n } }
+        foreach n $ns { if {$n ne "" && [lsearch $nets $n] < 0} { lappend nets $n } }
     }
     return $nets
 }
