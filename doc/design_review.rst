@@ -157,7 +157,9 @@ extracted, and each names its run.
      - Two PMOS switches from the summing nodes to VCMX on INT_RSTB. int1_step holds the reset
        for 12 cycles and prints the summing-node and output common mode before the release.
        Released at 1.37 us, the outputs sat 539 mV above VCM without them and 117 mV with
-       them.
+       them. On the extracted cell clock wiring beside CMC held the outputs 100 to 150 mV
+       above VCM in reset, and with CMC and CMG kept off the integrator channel they sit
+       2.5 to 5.4 mV above it.
      - int1_reset_sum_cm and int1_reset_out_cm at every corner
    * - FC-5
      - int1_step_linearity read a constant charge per transfer (about -17.5 e/V) as
@@ -173,7 +175,9 @@ extracted, and each names its run.
        `make calibration-codes` writes the table. A sample at reltol 1e-4 against 1e-3
        moved the offset before trim by 0.002 mV and the residual by 0.002 mV, so the
        simulator is not a source. With the common-mode neutral DAC both samples run during
-       this work chose the nearest code.
+       this work chose the nearest code. On the extracted integrator the drawn wiring added
+       a systematic -2.0 mV before trim at ss_cold, which the redrawn channel and capacitor
+       rows remove (+0.10 mV without mismatch).
      - calibration (10 samples), the calibration codes table
    * - FC-7
      - Figures printed by comparator_decision, clockgen_phases, bootswitch_ron,

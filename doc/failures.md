@@ -102,6 +102,9 @@ Resistors across each Ci fed the output common mode back to the input pair and c
 ## Channel tracks coupled the CMFB node to the clocks
 In the first drawing the routing tracks sat 0.3 um apart, and the extracted integrator 1 showed 25 fF from CMC to GN, 25 fF from CMG to P1 and 30 fF from the left plate of one side to the right plate of the other. In reset the output common mode then sat 144 to 215 mV above VCM, and the small step drifted by 1.5% over a long phase 2. The tracks are now 1.5 um apart, and a high-impedance net never gets a track next to a switched one.
 
+## CMFB node beside a clock in the pin corridor
+With the tracks 1.5 um apart the extracted integrator 1 still held the output common mode 100 to 150 mV above VCM in reset (128 mV at tt). ota1's pins dropped to the integrator channel in a corridor at 0.6 um pitch, where the CMC drop ran beside P2B (7.6 fF) and the CMG drop beside TRP (8.3 fF), and both CMFB nodes also had tracks in the channel. CMC and CMG are now labelled on ota1's side and run through no corridor or integrator track, and the corridor has fixed columns 1.2 um apart with VSS shield columns between the groups. The CMFB node now sees 1.0 fF of clock wiring (0.7 fF of it P1, inside ota1), and int1_reset_out_cm reads 2.5, 4.5 and 5.4 mV at tt, ss_cold and ff_hot.
+
 
 ## DC segments shorter than the density window
 dc_steps was cut to two segments of 60 cycles, but the sinc^2 density window spans 63 cycles, so the density script refused both segments and the row gave no value in the CI run. The segments are 85 cycles now, after a start with LOAD.
@@ -110,4 +113,9 @@ dc_steps was cut to two segments of 60 cycles, but the sinc^2 density window spa
 The ramp cut to 180 cycles started at -0.62 FS at cycle 0, so by the time the density filter was full the input had already reached -0.2 FS and the row judged only -0.2 to +0.5 FS. The input now holds -0.62 FS for 45 cycles and then ramps to +0.62 FS over 180 cycles, so the whole span from -0.5 to +0.5 FS is judged.
 
 ## Residual offset over 2 mV on the extracted integrator
-With integrator 1 extracted, every offset before trim came out negative (-0.9 to -2.7 mV), and the search chose one or two codes above the nearest in 6 of 10 samples, leaving 2.44 mV in sample 10. On the schematic two samples chose the nearest code (0.33 and 0.28 mV left), and a run at reltol 1e-4 moved the offsets by 0.002 mV. The search and the residual measurement read the same offset differently by about one LSB, which points at a mode-dependent error of the drawn cell, whose routing channel loads the two sides unequally. Not fixed yet.
+With integrator 1 extracted, every offset before trim came out negative (-0.9 to -2.7 mV), and the search chose one or two codes above the nearest in 6 of 10 samples, leaving 2.44 mV in sample 10. On the schematic two samples chose the nearest code (0.33 and 0.28 mV left), and a run at reltol 1e-4 moved the offsets by 0.002 mV.
+
+The systematic part came from the drawn wiring. A working bench without mismatch at ss_cold (the trim_range deck at code 16 with HALF high, drift over 16 cycles) read -2.00 mV before trim on that layout. The right plate of the INN side had 5.7 fF to GVC and 4.2 fF to GVG against 2.7 and 2.7 fF on the INP side, the summing nodes and TRP/TRN saw INT_RST on one side only, and the CMFB node sat beside P2B. With the CMFB nodes off the integrator channel, a fixed track order in which each pair shares its neighbours, VSS shields, gate tracks below the plates they switch and the drain, gate and source drops of a switch apart, the same bench read -0.03 mV. With the capacitor arrays redrawn as mirrored rows, the fixed ota1 order and centred gate drops it reads +0.10 mV. In the calibration bench at ss_cold, samples 1 and 2 now read -0.09 and +0.24 mV before trim (-1.31 and -2.56 mV before), both chose code 15 (nearest 15 and 16) and left 0.46 and 1.01 mV. The extracted devices are numbered anew, so a sample does not necessarily draw the same mismatch as before, and the other eight samples were not run.
+
+## Mirrored switches moved the right-plate coupling
+To mirror the switch row of integrator 1, drain and source of the INN-side switches were exchanged. Their right-plate drops then ran beside gate drops that sat right of the device centre, and RPN took 1.0 fF from GVC and 1.05 fF from GVG against 0.28 and 0.21 fF on RPP. The switches keep their terminal order, and the gate drop of a single finger now sits over its contact in the centre, which gives 0.21 to 0.28 fF on both plates. The mirrored CMFB switches of ota1 (nf = 1) stay, since their gate drops are centred too.
