@@ -15,11 +15,12 @@ set QUIET {CMC CMG GP GN SP SN}
 set NOISY {P1 P1B P2 P2B CKIN CKINB SHORT GRP_P GRP_N GRN_P GRN_N GVC GVG INT_RST INT_RSTB}
 set GAP 1.6    ;# between the guard rings of neighbours, so that n-wells stay 0.62 um apart
 
-# One cell's terminals {net xa xb y layer avoid}, drops {x y0 y1}, track extents,
-# pending vias, resistor bodies and generated cells.
+# One cell's terminals {net xa xb y layer avoid}, drops {x y0 y1}, columns reserved
+# before routing (as drops), track extents, pending vias, resistor bodies and generated cells.
 proc reset_routes {} {
-    global terms drops tracks vias resistors made
+    global terms drops tracks vias resistors made reserved
     set made {}
+    set reserved {}
     set vias {}
     set resistors {}
     set terms {}
@@ -88,8 +89,8 @@ proc sq {layer x y s} {
     rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
 }
 
-# A terminal: drops may land anywhere from xa to xb at height y, but not on the vias
-# at the x positions in avoid.
+# A terminal: its drop lands at the first free place from xa towards xb at height y, but
+# not on the vias at the x positions in avoid.
 proc term {net xa xb y layer {avoid {}}} {
     global terms
     if {$net ne ""} { lappend terms [list $net [g $xa] [g $xb] [g $y] $layer $avoid] }
@@ -137,7 +138,9 @@ proc mos {name type w l nf x y edge d g s b} {
             sq via2 $xv2 $yv 0.2
             set xe [expr {$sg < 0 ? $xl : $xr}]
             rect metal3 [expr {min($xv2 - $sg * 0.15, $xe)}] [expr {$yv - 0.15}] [expr {max($xv2 - $sg * 0.15, $xe)}] [expr {$yv + 0.15}]
-            term $net [expr {min($xv2, $xe) + 0.15}] [expr {max($xv2, $xe) - 0.15}] $yv m3 [list $xv2]
+            set ends [list [expr {min($xv2, $xe) + 0.15}] [expr {max($xv2, $xe) - 0.15}]]
+            if {$sg > 0} { set ends [lreverse $ends] }
+            term $net {*}$ends $yv m3 [list $xv2]
         }
         set yg [expr {$cd + $w / 2.0 + 0.22}]
     } elseif {$nf == 1} {
@@ -148,7 +151,7 @@ proc mos {name type w l nf x y edge d g s b} {
         rect metal3 $xl [expr {$cy - 0.15}] [expr {$x0 + 0.1}] [expr {$cy + 0.15}]
         rect metal3 [expr {$x1 - 0.1}] [expr {$cy - 0.15}] $xr [expr {$cy + 0.15}]
         term $d [expr {$xl + 0.15}] [expr {$x0 - 0.25}] $cy m3
-        term $s [expr {$x1 + 0.25}] [expr {$xr - 0.15}] $cy m3
+        term $s [expr {$xr - 0.15}] [expr {$x1 + 0.25}] $cy m3
     } else {
         foreach {net dy k0} [list $d 0.35 0 $s -0.35 1] {
             set yb [expr {$cy + $dy}]
@@ -158,7 +161,9 @@ proc mos {name type w l nf x y edge d g s b} {
                 sq via2 [lindex $avoid end] $yb 0.2
             }
             rect metal3 $xl [expr {$yb - 0.15}] $xr [expr {$yb + 0.15}]
-            term $net [expr {$xl + 0.15}] [expr {$xr - 0.15}] $yb m3 $avoid
+            set ends [list [expr {$xl + 0.15}] [expr {$xr - 0.15}]]
+            if {$k0 == 1} { set ends [lreverse $ends] }
+            term $net {*}$ends $yb m3 $avoid
         }
     }
     # Gate: Metal2 from the gate contacts up across the ring, A single finger's lower
@@ -173,7 +178,14 @@ proc mos {name type w l nf x y edge d g s b} {
     }
     sq via2 $xg $yt 0.2
     rect metal3 $xl [expr {$yt - 0.15}] $xr [expr {$yt + 0.15}]
-    term $g [expr {$xl + 0.15}] [expr {$xr - 0.15}] $yt m3 [list $xg]
+    # Drain drops are sought from the left end, source drops from the right end and the
+    # gate drop from the centre (over a single finger's contact), so that a switch's gate
+    # drop runs beside neither of its plates.
+    if {$nf == 1} {
+        term $g $cx [expr {$xr - 0.15}] $yt m3
+    } else {
+        term $g [expr {$cx + 0.3}] [expr {$xr - 0.15}] $yt m3 [list $xg]
+    }
     ring_tap [expr {$cx + 0.6}] [expr {$cy - $hy}] $xl $xr $b
     return $sw
 }
@@ -299,60 +311,51 @@ proc free {x y0 y1} {
     return 1
 }
 
-# Tracks in the channel from yc up, one per net in nets, and every terminal's drop to
-# its track. Nets in rails have a track of their own at the height given instead, outside
-# the rows. Nets in export run to the right side xe, where they are labelled. Track orders
-# are tried until every drop finds a free column.
-proc route {yc nets xe export {rails {}}} {
-    global terms drops tracks TRACK QUIET NOISY
-    # Nets used mostly below the channel get the lower tracks.
-    foreach net $nets { set score($net) 0.0; set count($net) 0 }
-    foreach t $terms {
-        set net [lindex $t 0]
-        set score($net) [expr {$score($net) + ([lindex $t 3] > $yc ? 1 : -1)}]
-        incr count($net)
-    }
+# Tracks in the channel from yc up in the order given, bottom first, and every terminal's
+# drop to its track. A "-" in order is a VSS shield track, tied to VSS beyond xe. Nets in
+# rails have a track of their own at the height given instead, outside the rows. Nets in
+# export run to the right side xe, where they are labelled.
+proc route {yc nets xe export rails order} {
+    global terms drops tracks TRACK QUIET NOISY reserved
     set channel_nets [lmap n $nets {expr {[dict exists $rails $n] ? [continue] : $n}}]
-    expr {srand(7)}
-    set order [lsort -real -index 0 [lmap t $terms {list [expr {[lindex $t 2] - [lindex $t 1]}] $t}]]
-    for {set attempt 0} {$attempt < 400} {incr attempt} {
-        set spread [expr {$attempt == 0 ? 0.0 : 0.1 + $attempt / 200.0}]
-        set keyed [lmap net $channel_nets {list [expr {$score($net) / max(1, $count($net)) + $spread * (rand() - 0.5)}] $net}]
-        set sorted [lmap k [lsort -real -index 0 $keyed] {lindex $k 1}]
-        set crowded 0
-        foreach a [lrange $sorted 0 end-1] b [lrange $sorted 1 end] {
-            if {($a in $QUIET && $b in $NOISY) || ($a in $NOISY && $b in $QUIET)} { set crowded 1 }
+    set given [lsort [lsearch -all -inline -not -exact $order -]]
+    if {$given ne [lsort $channel_nets]} { error "track order does not list the channel nets: $given" }
+    foreach a [lrange $order 0 end-1] b [lrange $order 1 end] {
+        if {($a in $QUIET && $b in $NOISY) || ($a in $NOISY && $b in $QUIET)} {
+            error "$a beside $b in the channel"
         }
-        if {$crowded} { set failed "a quiet net beside a switched one"; continue }
-        set i 0
-        array unset ty
-        foreach net $sorted {
-            set ty($net) [g [expr {$yc + 0.45 + $TRACK * $i}]]
-            incr i
-        }
-        dict for {n y} $rails { set ty($n) $y }
-        set drops {}
-        set placed {}
-        set failed ""
-        foreach item $order {
-            lassign [lindex $item 1] net xa xb y layer avoid
-            set yt $ty($net)
-            set y0 [expr {min($y, $yt)}]
-            set y1 [expr {max($y, $yt)}]
-            set found ""
-            for {set x $xa} {$x <= $xb + 0.001} {set x [g [expr {$x + 0.05}]]} {
-                set clear 1
-                foreach v $avoid { if {abs($v - $x) < 0.25} { set clear 0 } }
-                if {$clear && [free $x $y0 $y1]} { set found $x; break }
-            }
-            if {$found eq ""} { set failed "$net at $xa..$xb, y $y"; break }
-            lappend drops [list $found $y0 $y1]
-            lappend placed [list $net $found $y $yt $layer]
-        }
-        if {$failed eq ""} break
     }
-    if {$failed ne ""} { error "no free column for $failed" }
-    puts "route: $attempt retries"
+
+    # Tracks
+    set i 0
+    set shields {}
+    foreach net $order {
+        set y [g [expr {$yc + 0.45 + $TRACK * $i}]]
+        if {$net eq "-"} { lappend shields $y } else { set ty($net) $y }
+        incr i
+    }
+    dict for {n y} $rails { set ty($n) $y }
+
+    # Drops, the most constrained terminal first, each in the first free column of its range
+    set drops $reserved
+    set placed {}
+    foreach item [lsort -real -index 0 [lmap t $terms {list [expr {abs([lindex $t 2] - [lindex $t 1])}] $t}]] {
+        lassign [lindex $item 1] net xa xb y layer avoid
+        set yt $ty($net)
+        set y0 [expr {min($y, $yt)}]
+        set y1 [expr {max($y, $yt)}]
+        set found ""
+        # A range given from right to left is searched from its right end.
+        set dir [expr {$xa <= $xb ? 0.05 : -0.05}]
+        for {set x $xa} {($x - $xb) * $dir <= 0.001} {set x [g [expr {$x + $dir}]]} {
+            set clear 1
+            foreach v $avoid { if {abs($v - $x) < 0.25} { set clear 0 } }
+            if {$clear && [free $x $y0 $y1]} { set found $x; break }
+        }
+        if {$found eq ""} { error "no free column for $net at $xa..$xb, y $y" }
+        lappend drops [list $found $y0 $y1]
+        lappend placed [list $net $found $y $yt $layer]
+    }
     foreach pl $placed {
         lassign $pl net x y yt layer
         set ylo [expr {min($y, $yt) - ($layer eq "m6" && $y < $yt ? 0.75 : 0.15)}]
@@ -390,6 +393,21 @@ proc route {yc nets xe export {rails {}}} {
             box values [g [expr {$xe - 0.3}]]um [g [expr {$ty($net) - 0.15}]]um [g $xe]um [g [expr {$ty($net) + 0.15}]]um
             label $net c metal3
         }
+    }
+    # Shield tracks span the channel and meet a Metal4 tie to VSS beyond xe.
+    if {$shields ne {}} {
+        set xt [expr {$xe + 0.45}]
+        set x0 $xe
+        foreach net $nets {
+            if {$tracks($net) ne {}} { set x0 [expr {min($x0, [tcl::mathfunc::min {*}$tracks($net)])}] }
+        }
+        set ys [concat $shields $ty(VSS)]
+        foreach y $ys {
+            rect metal3 [expr {$x0 - 0.15}] [expr {$y - 0.15}] [expr {$xt + 0.3}] [expr {$y + 0.15}]
+            sq via3 $xt $y 0.2
+        }
+        rect metal4 [expr {$xt - 0.15}] [expr {[tcl::mathfunc::min {*}$ys] - 0.15}] \
+            [expr {$xt + 0.15}] [expr {[tcl::mathfunc::max {*}$ys] + 0.15}]
     }
     return [array get ty]
 }
@@ -430,7 +448,7 @@ proc spec_nets {first specs} {
             cap { set ns [lrange $spec 3 4] }
             default { set ns {} }
         }
-        foreach n $ns { if {[lsearch $nets $n] < 0} { lappend nets $n } }
+        foreach n $ns { if {$n ne "" && [lsearch $nets $n] < 0} { lappend nets $n } }
     }
     return $nets
 }
