@@ -79,14 +79,13 @@ that shows each case, and the results are in the datasheet.
        largest, at ff and -40 C, a point no locked corner visits.
      - risk
      - The unit current is sized for 20 mV at ff and -40 C.
-     - trim_range at every corner; the crossing run at ff and -40 C is not made yet and is
-       listed in signoff/pending
+     - trim_range at every corner, and 22.2 mV at ff, 1.32 V, -40 C in the corner crossings
    * - DR-8
      - signoff fails a one-sided figure that looks like a missing unit prefix. A model
        agreement under 0.32 mV against 10 mV would trip it.
      - minor
      - model_agreement lists its figure in as_printed once the model agrees that closely.
-     - model_agreement (with the model)
+     - model_agreement, 8.8 mV at tt, so its figure needs no as_printed
    * - R-1
      - The specification binds settling error, ota1 DC gain, ota1 phase margin and CMFB
        margin after extraction at every corner, but the drawn integrator had only one
@@ -96,7 +95,8 @@ that shows each case, and the results are in the datasheet.
      - The integrator-1 configuration must hold all four rows at every corner on the
        extracted netlist. ota1 brings its CMFB loop out as two pins (CMC, CMG), and it will
        be extracted as a cell of its own so the loop benches run on it.
-     - not built yet (layout), listed in signoff/pending
+     - the integrator-1 configuration (settling, ota1 gain, phase margin and CMFB margin on
+       the extracted cell at every corner)
    * - R-2
      - int1_step compares a nominal phase 2 with a long one. Charge that leaks early, when
        the summing node dips below VSS, is lost in both, so the error reads near zero while a

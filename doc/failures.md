@@ -119,3 +119,18 @@ The systematic part came from the drawn wiring. A working bench without mismatch
 
 ## Mirrored switches moved the right-plate coupling
 To mirror the switch row of integrator 1, drain and source of the INN-side switches were exchanged. Their right-plate drops then ran beside gate drops that sat right of the device centre, and RPN took 1.0 fF from GVC and 1.05 fF from GVG against 0.28 and 0.21 fF on RPP. The switches keep their terminal order, and the gate drop of a single finger now sits over its contact in the centre, which gives 0.21 to 0.28 fF on both plates. The mirrored CMFB switches of ota1 (nf = 1) stay, since their gate drops are centred too.
+
+## Held-phase noise copy read gate current as flicker
+The noise copy of integrator 1 first tied the summing nodes to VCMX through 1 Gohm bleeds. The shot noise of the gate current of the input pair and of the phase-2 switches was then integrated on the floating nodes, and the input-referred excess over white noise in 10 Hz to 10 kHz read 42 uV at tt and 72 uV at ff_hot, which took the SNDR with the flicker estimate to 71.5 dB at ff_hot. Per-device contributions of `.noise` showed the gate current at 60 to 70% and true flicker at 13 to 16 uV. The gate leakage also lifted the summing nodes 50 to 150 mV above VCMX. In the running modulator Cs1 ties each summing node to VCMX through 1/(fs Cs1), so the bleeds are now 520 kohm, and the flicker estimate reads about 11 uV.
+
+## Model against transistors without the core's offset
+The first agreement run gave 43 mV rms, with an error that grew by about 0.7 mV a cycle. With the bitstream forced, the model's integrator 1 runs open loop, so an offset it lacks accumulates. The transistors carried -3.1 mV at the stored code 16 with HALF low. The bench now measures that offset on the analog core with the input shorted (the trim_range deck at code 16) and gives it to the model as ota1_vos, which brought the figure to 8.8 mV at tt.
+
+## Bias slip that the model could not see
+The planted slip in ota1's bias mirror (IB1 at a fifth of its current) first left model_agreement at 4.3 mV, because the ota1 block benches fed ota1 from their own 2.5 uA source and the transistors still settled in time. The block benches now bias ota1 and the trim DAC from hebdel_bias, so the slip reaches the model's parameters (I0 1.8 uA against 8.2 uA) and its SNDR falls to 47.9 dB at tt, which sndr catches.
+
+## Unbiased ota1 multiplied its output capacitance
+The capacitance deck of the model parameters unbiases ota1 to read its passive loads. At ff_hot the floating first stage let the output devices conduct, which multiplied Cc, and Cpout read 3.8 pF. The deck now ties TRP and TRN to VSS and subtracts Cc, and Cpout reads 0.32 to 0.34 pF at every corner.
+
+## xschem rewrote the schematic it made a symbol from
+`xschem make_symbol` in batch also saved the schematic, and changed it. `make symbols` now copies each schematic into build/symbols and makes the symbol there.
