@@ -90,6 +90,7 @@ ramp: deps netlists rtl layout
 step-plot: deps netlists rtl layout subckts
 	-signoff sim signoff/hebdel.toml int1_step --corner tt --out build/signoff/step
 	tclsh scripts/plot_step.tcl $(STEP_RUN)/step.txt doc/int1_step_tt.png 4660 4900
+	rm -f doc/int1_step_tt.dat
 
 # SIMULATION SPEED
 # Twenty cycles of the whole IP at ss_cold, which sets the lengths and time limits of the benches.

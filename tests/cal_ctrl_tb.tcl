@@ -1,6 +1,14 @@
 #!/usr/bin/env tclsh
 
 set root [file normalize [file join [file dirname [info script]] ..]]
+switch -- $argv {
+  {} { set figures_only 0 }
+  -figures { set figures_only 1 }
+  default {
+    puts stderr "usage: cal_ctrl_tb.tcl ?-figures?"
+    exit 2
+  }
+}
 set build [file join $root build]
 file mkdir $build
 set vvp_file [file join $build cal_ctrl_tb.vvp]
@@ -40,7 +48,9 @@ foreach name {failures cal_cycles unknown_outputs} {
     exit 1
   }
 }
-if {$value(failures) != 0 || $value(unknown_outputs) != 0} {
+# As the controller_sim bench (-figures) a run that printed its summary has done its
+# job, and the rows judge the counts. As a test, any failed check fails.
+if {!$figures_only && ($value(failures) != 0 || $value(unknown_outputs) != 0)} {
   puts stderr "cal_ctrl_tb: $value(failures) failed checks, $value(unknown_outputs) unknown outputs"
   exit 1
 }

@@ -6,17 +6,17 @@ The nearest code is the one whose level lies closest to the offset before trim,
 with the step taken from the same sample (residual less offset before trim, over
 the chosen code less 15.5).
 
-6 of 10 samples chose a code other than the nearest.
+4 of 10 samples chose a code other than the nearest.
 
 | Sample | Offset before trim (mV) | Chosen code | Nearest code | Chosen less nearest | Residual (mV) |
 |---|---|---|---|---|---|
-| 1 | -1.310 | 15 | 15 | +0 | -0.569 |
-| 2 | -2.559 | 14 | 14 | +0 | -0.248 |
-| 3 | -2.689 | 15 | 14 | +1 | -1.870 |
-| 4 | -1.020 | 16 | 15 | +1 | -1.578 |
-| 5 | -2.319 | 14 | 14 | +0 | +0.048 |
-| 6 | -0.945 | 16 | 15 | +1 | -1.518 |
-| 7 | -1.338 | 16 | 14 | +2 | -1.897 |
-| 8 | -1.455 | 15 | 15 | +0 | -0.590 |
-| 9 | -0.908 | 16 | 15 | +1 | -1.470 |
-| 10 | -1.865 | 16 | 14 | +2 | -2.443 |
+| 1 | -0.093 | 15 | 15 | +0 | +0.463 |
+| 2 | +0.237 | 15 | 16 | -1 | +1.006 |
+| 3 | -0.370 | 15 | 15 | +0 | +0.403 |
+| 4 | -0.333 | 15 | 15 | +0 | +0.480 |
+| 5 | +0.538 | 17 | 16 | +1 | -1.536 |
+| 6 | +0.710 | 16 | 16 | +0 | +0.015 |
+| 7 | -0.112 | 14 | 15 | -1 | +2.166 |
+| 8 | +0.207 | 16 | 16 | +0 | -0.504 |
+| 9 | -0.168 | 15 | 15 | +0 | +0.722 |
+| 10 | +0.455 | 17 | 16 | +1 | -1.659 |

@@ -115,7 +115,9 @@ The ramp cut to 180 cycles started at -0.62 FS at cycle 0, so by the time the de
 ## Residual offset over 2 mV on the extracted integrator
 With integrator 1 extracted, every offset before trim came out negative (-0.9 to -2.7 mV), and the search chose one or two codes above the nearest in 6 of 10 samples, leaving 2.44 mV in sample 10. On the schematic two samples chose the nearest code (0.33 and 0.28 mV left), and a run at reltol 1e-4 moved the offsets by 0.002 mV.
 
-The systematic part came from the drawn wiring. A working bench without mismatch at ss_cold (the trim_range deck at code 16 with HALF high, drift over 16 cycles) read -2.00 mV before trim on that layout. The right plate of the INN side had 5.7 fF to GVC and 4.2 fF to GVG against 2.7 and 2.7 fF on the INP side, the summing nodes and TRP/TRN saw INT_RST on one side only, and the CMFB node sat beside P2B. With the CMFB nodes off the integrator channel, a fixed track order in which each pair shares its neighbours, VSS shields, gate tracks below the plates they switch and the drain, gate and source drops of a switch apart, the same bench read -0.03 mV. With the capacitor arrays redrawn as mirrored rows, the fixed ota1 order and centred gate drops it reads +0.10 mV. In the calibration bench at ss_cold, samples 1 and 2 now read -0.09 and +0.24 mV before trim (-1.31 and -2.56 mV before), both chose code 15 (nearest 15 and 16) and left 0.46 and 1.01 mV. The extracted devices are numbered anew, so a sample does not necessarily draw the same mismatch as before, and the other eight samples were not run.
+The systematic part came from the drawn wiring. A working bench without mismatch at ss_cold (the trim_range deck at code 16 with HALF high, drift over 16 cycles) read -2.00 mV before trim on that layout. The right plate of the INN side had 5.7 fF to GVC and 4.2 fF to GVG against 2.7 and 2.7 fF on the INP side, the summing nodes and TRP/TRN saw INT_RST on one side only, and the CMFB node sat beside P2B. With the CMFB nodes off the integrator channel, a fixed track order in which each pair shares its neighbours, VSS shields, gate tracks below the plates they switch and the drain, gate and source drops of a switch apart, the same bench read -0.03 mV. With the capacitor arrays redrawn as mirrored rows, the fixed ota1 order and centred gate drops it reads +0.10 mV. In the CI run of c3beb51 on the redrawn layout, the ten samples read -0.37 to +0.71 mV before trim, but the search chose one code off the nearest in 4 of them (two above, two below) and sample 7 kept 2.17 mV. The extracted devices are numbered anew, so a sample does not necessarily draw the same mismatch as before.
+
+The row has been run on three designs: it was met at 1.40 mV on the schematic of the first cut and missed at 2.44 mV on the first drawn integrator and at 2.17 mV on the redrawn one. With the systematic offset gone, the one-code decision error of the search (up to one LSB, about 1.1 mV at ss_cold, on top of up to half an LSB) is what is left.
 
 ## Mirrored switches moved the right-plate coupling
 To mirror the switch row of integrator 1, drain and source of the INN-side switches were exchanged. Their right-plate drops then ran beside gate drops that sat right of the device centre, and RPN took 1.0 fF from GVC and 1.05 fF from GVG against 0.28 and 0.21 fF on RPP. The switches keep their terminal order, and the gate drop of a single finger now sits over its contact in the centre, which gives 0.21 to 0.28 fF on both plates. The mirrored CMFB switches of ota1 (nf = 1) stay, since their gate drops are centred too.

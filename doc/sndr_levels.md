@@ -15,14 +15,14 @@ The block parameters are those that scripts/model_params.tcl extracted from bloc
 | ci2 | 3.99823e-13 |
 | ota1_cc | 4.99772e-13 |
 | ota2_cc | 2.50127e-13 |
-| ota1_cpout | 3.30388e-13 |
+| ota1_cpout | 2.98614e-13 |
 | ota2_cpout | 7.60228e-14 |
 | ccomp | 2.43098e-14 |
-| ota1_gm | 7.52082e-05 |
+| ota1_gm | 7.49593e-05 |
 | ota1_a0 | 2532.12 |
 | ota1_a0_swing | 2300.81 |
-| ota1_cpin | 7.78991e-13 |
-| ota1_i0 | 8.2302e-06 |
+| ota1_cpin | 7.44817e-13 |
+| ota1_i0 | 8.23998e-06 |
 | ota1_vos | 0 |
 | ota2_gm | 3.47081e-05 |
 | ota2_a0 | 3799.07 |
@@ -33,7 +33,7 @@ The block parameters are those that scripts/model_params.tcl extracted from bloc
 | t_usable2 | 1.68433e-07 |
 | vref | 0.8 |
 | fs | 2.56e+06 |
-| noise1_rms | 0.000284008 |
+| noise1_rms | 0.000285455 |
 | noise2_rms | 0.000287953 |
 | temp_c | 27 |
 | corner | tt |
@@ -42,29 +42,29 @@ The block parameters are those that scripts/model_params.tcl extracted from bloc
 
 | Input (dBFS) | SNDR (dB) | Tone read (dBFS) |
 |---|---|---|
-| -80 | 6.9 | -80.13 |
-| -75 | 12.1 | -75.08 |
-| -70 | 16.9 | -70.06 |
-| -65 | 21.9 | -65.03 |
-| -60 | 26.5 | -60.02 |
+| -80 | 6.9 | -80.15 |
+| -75 | 11.6 | -75.09 |
+| -70 | 16.9 | -70.05 |
+| -65 | 21.7 | -65.03 |
+| -60 | 26.3 | -60.02 |
 | -55 | 31.4 | -55.01 |
 | -50 | 35.9 | -50.01 |
-| -45 | 41.5 | -45.00 |
-| -40 | 46.4 | -40.00 |
-| -35 | 50.4 | -35.00 |
-| -30 | 56.4 | -30.00 |
-| -25 | 61.2 | -25.00 |
-| -20 | 66.8 | -20.00 |
-| -15 | 71.6 | -15.00 |
-| -10 | 76.4 | -10.00 |
-| -6 | 80.0 | -6.00 |
-| -5 | 80.2 | -5.00 |
-| -3 | 80.6 | -3.00 |
-| -2 | 77.9 | -2.00 |
-| -1 | 72.6 | -1.00 |
-| 0 | 46.5 | 0.00 |
+| -45 | 41.2 | -45.00 |
+| -40 | 46.3 | -40.00 |
+| -35 | 51.0 | -35.00 |
+| -30 | 56.5 | -30.00 |
+| -25 | 61.4 | -25.00 |
+| -20 | 66.4 | -20.00 |
+| -15 | 71.5 | -15.00 |
+| -10 | 76.3 | -10.00 |
+| -6 | 79.6 | -6.00 |
+| -5 | 80.3 | -5.00 |
+| -3 | 80.3 | -3.00 |
+| -2 | 78.3 | -2.00 |
+| -1 | 73.1 | -1.00 |
+| 0 | 46.8 | 0.00 |
 
-The peak SNDR is 80.6 dB at -3 dBFS.
+The peak SNDR is 80.3 dB at -3 dBFS.
 We take overload as the first level above the peak at which the SNDR is more than 6 dB below it, which is -1 dBFS.
 
 ![SNDR against input level](sndr_levels.png)
@@ -75,5 +75,5 @@ With no tone at the input the loop still sees the offsets of the parameter file,
 
 | Input | Mean of the bitstream | Strongest bin | Its frequency | fs times the mean | Its power | Band power | Above the mean bin |
 |---|---|---|---|---|---|---|---|
-| 0 V | 0.00000 | 255 | 9961 Hz | 0 Hz | -101.1 dBFS | -86.3 dBFS | 9.2 dB |
-| 0.0031 V (1/256 FS) | 0.00391 | 256 | 10000 Hz | 10000 Hz | -87.3 dBFS | -83.0 dBFS | 19.7 dB |
+| 0 V | 0.00000 | 196 | 7656 Hz | 0 Hz | -103.2 dBFS | -86.4 dBFS | 7.2 dB |
+| 0.0031 V (1/256 FS) | 0.00391 | 256 | 10000 Hz | 10000 Hz | -87.2 dBFS | -83.0 dBFS | 19.8 dB |

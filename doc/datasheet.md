@@ -1,0 +1,261 @@
+# Hebdel datasheet
+
+Hebdel is a second-order, fully differential switched-capacitor delta-sigma modulator for
+the analog front end of a low-power microcontroller, in IHP SG13G2 with sg13_lv MOS devices
+and cap_cmim capacitors only. It samples at 2.56 MHz with an oversampling ratio of 128
+(10 kHz band), runs from 1.08 to 1.32 V and -40 to 85 C, and trims its own input offset at
+power-up with a 5-bit current DAC that an on-chip controller searches. Full scale is 0.8 V
+differential peak, set by the host's VREFP - VREFN.
+
+The loop is a CIFB structure with two delaying integrators and a 1-bit quantizer. Both
+integrators sample on phase 1 and integrate on phase 2 (a1 = b1 = 0.25, c2 = 0.5, d2 = 0.25,
+so NTF = (1 - z^-1)^2 and STF = z^-2). Integrator 1 uses bottom-plate sampling with
+bootstrapped input switches and one 0.75 pF capacitor for the input and the feedback DAC,
+integrating onto 3.0 pF. Its first OTA is a two-stage Miller OTA with a PMOS input pair and
+switched-capacitor CMFB. The reference switches of integrator 1 close on a gate edge set by a
+200 fF capacitor and a 1.5 uA current mirrored from the bias, so the summing node stays
+above VSS when a full-scale step opens phase 2.
+
+## Block diagram
+
+```
+            VREFP VREFN VCM            IBIAS (5 uA)
+               |    |    |                 |
+  INP --[boot]-+-Cs1-+--+---------+   +---------+     +---------+
+  INN --[boot]-+-Cs1-+  | ota1    |   | bias,   |     | trimdac |
+               |  Ci1   | Miller, +---+ VCMX    +-----+ 5-bit + |
+               |  3 pF  | SC CMFB |   | divider |     | HALF    |
+               |        +----+----+   +---------+     +----+----+
+               |   integrator 1  \________________________/ (first-stage nodes TRP, TRN)
+               |             |
+               |        [boot] Cs2, Cd2, Ci2
+               |             |
+               |        ota2 (integrator 2) ---> comparator (StrongARM + SR latch) ---> DOUT
+               |                                      |
+  CLK ---> clockgen (P1, P2, P1D, P2D)                +--> DAC gating of both integrators
+  RST_N, LOAD, TRIM_IN, MEAS ---> cal_ctrl ---> CAL, HALF, INT_RST, TRIM[4:0] ---> CAL_DONE
+```
+
+## Pins
+
+| Pin | Direction | Level | Function |
+|---|---|---|---|
+| VDD, VSS | supply | 1.08 to 1.32 V | Supply and ground |
+| INP, INN | analog in | VCM +- 0.4 V | Differential input, full scale 0.8 V differential peak |
+| VREFP, VREFN | analog in | VCM +- 0.4 V | Reference from the host |
+| VCM | analog in | VDD/2 | Input, reference and OTA output common mode |
+| IBIAS | analog in | 5 uA into the pin | Bias current from the host, no block is self-biased |
+| CLK | digital in | 2.56 MHz | Modulator and controller clock, a cycle starts on its rising edge |
+| RST_N | digital in | active low | Power-on reset; calibration starts when it rises |
+| LOAD | digital in | | High when RST_N rises: TRIM_IN is taken as the code and the search is skipped |
+| TRIM_IN[4:0] | digital in | | Stored trim code for LOAD |
+| MEAS | digital in | | After calibration, holds the input short with feedback off (offset monitor) |
+| DOUT | digital out | 50 fF load | Bitstream, 1 for a positive input, valid 50 ns after the rising edge of phase 1 |
+| CAL_DONE | digital out | 50 fF load | High once the trim code is final |
+
+## Hierarchy
+
+| Cell | File | View |
+|---|---|---|
+| hebdel | spice/hebdel.spice | SPICE, top level: core, controller and CAL_DONE buffer |
+| cal_ctrl | rtl/cal_ctrl.sv, rtl/cal_cosim.sv, spice/cal_cosim.spice | SystemVerilog, co-simulated in ngspice through d_cosim; standard cells through the flow in flow/ |
+| hebdel_core | spice/hebdel_core.spice | SPICE: bias mirrors, VCMX divider, control buffers, clock generator, both integrators, comparator, trim DAC |
+| stage1 | spice/stage1.spice | SPICE: integrator1 with its gating gates and slow-edge drivers |
+| integrator1 | spice/integrator1.spice, layout/integrator1.tcl | SPICE and Magic layout (with ota1 and both bootstrapped switches) |
+| integrator2 | spice/integrator2.spice | SPICE |
+| ota1, ota2, comparator, clockgen, trimdac, bootswitch | xschem/*.sch, xschem/*.sym | xschem schematic and symbol; ota1 and bootswitch also Magic layout (layout/ota1.tcl, layout/integrator1.tcl) |
+| modulator, int_step | model/modulator.sv, model/int_step.sv | Real-number SystemVerilog model of the loop |
+
+## Controller
+
+The controller registers on the rising edge of CLK and reads DOUT from the previous cycle.
+RST_N and LOAD pass through two-stage synchronisers. CAL and TRIM change only in cycles in
+which INT_RST is high.
+
+| State | Cycles | INT_RST, CAL, HALF | Action |
+|---|---|---|---|
+| START | 2 after RST_N rises (synchroniser) | 1, 1, 0 | Trim code 10000. With LOAD, takes TRIM_IN and goes to SETTLE |
+| SEARCH | 5 trials of 18 (one reset, 16 integrations, decision) | 1 in the reset cycle of a trial, else 0; 1; 1 | For each bit from the top, keeps it while DOUT says the input is still positive |
+| SETTLE | 1 | 1 then 0, 0, 0 | Final code applied, CAL_DONE rises |
+| RUN | until MEAS | 0, 0, 0 | Conversion |
+| MEAS_RESET, MEAS_HOLD, MEAS_EXIT | 1, while MEAS, 1 | reset on entry and exit; CAL 1 while held | Offset monitor with the input shorted and feedback off |
+
+CAL_DONE rises 94 cycles after RST_N rises when the controller searches, within the
+96-cycle limit of the specification, and 4 cycles after it with LOAD.
+
+## Results
+
+Every figure below comes from the sign-off run that `.ci/run` made on a clean clone of
+commit c3beb51 (`signoff run` on signoff/integrator1.toml and signoff/hebdel.toml, 65
+minutes of wall time on 8 cores), unless its line names another run. "Extracted" means the
+extracted layout of integrator 1 (ota1, its CMFB, the bootstrapped switches, the switches and
+the capacitor arrays) with every other block as its schematic, "schematic" a block alone on
+its schematic, "model" the real-number model with its parameters from block simulations at the
+same corner, and "logic" or "flow" the controller's RTL bench or its routed netlist. Corners
+are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, wcs passives) and ff_hot (ff, 1.32 V, 85 C,
+bcs passives). The worst is taken over the corners or samples listed.
+
+### Rows of the specification
+
+| Row | Limit | Worst | At | Source | Bench | Status |
+|---|---|---|---|---|---|---|
+| SNDR for a -6 dBFS tone, thermal noise estimated from .noise | at least 72 dB | 78.81 dB (79.57 tt, 81.05 ss_cold) | ff_hot | model | sndr_model | met |
+| SNDR, stretch | at least 78 dB | 78.81 dB | ff_hot | model | sndr_model | met |
+| Integrator-1 output, model against transistors, rms over 100 cycles | at most 10 mV | 0.50 mV | tt | model and extracted | model_agreement | met |
+| Integrator-1 settling error, full-scale step | at most 0.1% | 0.0038% | ss_cold | extracted | int1_step | met |
+| First OTA DC gain | at least 60 dB | 65.5 dB | ff_hot | extracted | ota1_loop | met |
+| First OTA phase margin, integrating-phase load | at least 55 deg | 66.2 deg | ff_hot | extracted | ota1_loop | met |
+| First OTA CMFB margin | at least 45 deg | 67.5 deg | ff_hot | extracted | ota1_cm_loop | met |
+| Residual offset after calibration, 10 mismatch samples | at most 2 mV | 2.17 mV | ss_cold sample 7 | extracted | calibration | missed |
+| Offset before trim, 10 mismatch samples | reported | 0.09 to 0.71 mV (-0.37 to +0.71 signed) | ss_cold | extracted | calibration | reported |
+| Power of the whole modulator | at most 0.70 mW | 0.185 mW | tt | extracted | power | met |
+| Ramp tracking, density against a slow ramp | at most 2% | 0.49% | tt | extracted | ramp | met |
+| DC density error at +0.5 and -0.5 FS | at most 2% | 0.59% | tt | extracted | dc_steps | met |
+| Trim range, smaller direction | at least 20 mV | 22.7 mV (32.3 greatest) | ss_cold | extracted | trim_range | met |
+| Second OTA phase margin | at least 55 deg | 74.5 deg | ff_hot | schematic | ota2_loop | met |
+| Second OTA CMFB margin | at least 45 deg | 60.6 deg | ff_hot | schematic | ota2_cm_loop | met |
+| Controller bench around the model: failed checks, cycles to CAL_DONE, unknown outputs | 0, at most 96, 0 | 0, 94, 0 | | logic (model and Icarus) | controller_sim | met |
+| Controller routing violations, slow and fast slack with a 5% derate | 0, at least 0 ns, at least 0 ns | 0, 0.344 ns, 0.114 ns (hold) | slow 1.08 V 125 C, fast 1.32 V -40 C | flow | controller_flow | met |
+
+The first four rows of the integrator and ota1 come from signoff/integrator1.toml (SIGNOFF
+PASS in the same run), which also holds zero DRC errors and an LVS match for ota1,
+bootswitch and integrator1, and catches the planted layout fault (CMFB gate open). Whole-IP
+benches run every other block as its schematic, with integrator 1 extracted. The residual
+offset is set by the search, which chose a code next to the nearest in 4 of the 10 samples
+(doc/calibration_codes.md), and stays in `signoff/pending`.
+
+### Project rows
+
+| Row | Limit | Worst | At | Source |
+|---|---|---|---|---|
+| Lowest summing node of integrator 1 in the full-scale step | at least 0 V | 0.043 V | ss_cold | extracted |
+| Full-scale against eighth-scale step, zero step subtracted | -0.1 to 0.1% | 0.014% | ss_cold | extracted |
+| Settling at ss, 1.08 V, 85 C (with 20 fF more per driven gate) | at most 0.1% | 0.0020% (0.0019%) | ss, 85 C | extracted |
+| Summing-node common mode at the end of reset | at most 5 mV | 0.09 mV | ss_cold | extracted |
+| ota1 output common mode at the end of reset | at most 50 mV | 5.4 mV | ff_hot | extracted |
+| ota1 gain at +0.55 and -0.55 V differential | at least 60 dB | 64.9 dB | ff_hot | extracted |
+| Phase-1 margins: ota1, ota1 CMFB, ota2, ota2 CMFB | at least 45 deg | 62.6, 67.3, 67.8, 55.0 deg | ff_hot | extracted (ota1), schematic (ota2) |
+| Comparator decisions right, decision time at 1 mV | 1, at most 50 ns | 1, 15.3 ns | ff_hot | schematic |
+| Non-overlap gaps, delayed-phase lags | 2 to 8 ns, 1 to 4 ns | 3.00 to 4.46 ns, 1.83 to 2.62 ns | every corner | schematic |
+| Delayed-phase gap, phase-1d width | at least 0.5 ns, 180 ns | 1.17 ns, 192.9 ns | ff_hot, ss_cold | schematic |
+| Bootstrapped gate over IN or OUT | at most 1.32 V | 1.15 V | ff_hot | schematic |
+| Trim DAC step error, half step | at most 0.5 LSB, 0.9 to 1.1 Iu | 0.018 LSB, 1.002 Iu | ss_cold | schematic |
+
+Three circuit and layout faults and one logic fault are planted as patches that the sign-off
+applies to a copy: Miller capacitors of ota2 made too small (caught by ota2_phase_margin), the
+gate of ota1's CMFB device left open in the layout (caught by LVS), ota1's bias mirror at a
+fifth of its width (caught by sndr, 47.9 dB at tt) and a search trial one cycle too long in
+cal_ctrl (caught by controller_bench).
+
+## Model
+
+The model (model/modulator.sv on model/int_step.sv) follows the two-phase settling equations
+of *Sigma-delta modulator modeling analysis and design* (Section 2, Eqs. 1 to 7 and Tables 1
+and 2). Each integrator slews while its OTA input exceeds von = I0/gm and then settles
+linearly, with the load and feedback factor of each phase. Its parameters are measured at the
+run's corner by scripts/model_params.tcl on the extracted integrator 1 (ota1 with its
+integrating-phase load, biased from the IP's own mirrors) and on ota2.
+
+| Parameter (sndr_model) | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| ota1 gm | 75.0 uS | 80.9 uS | 71.0 uS |
+| ota1 I0 (slew rate times Cc) | 8.24 uA | 7.18 uA | 9.06 uA |
+| ota1 von = I0/gm | 110 mV | 89 mV | 128 mV |
+| ota1 A0 (at +-0.55 V) | 68.1 dB (67.2) | 68.0 dB (67.0) | 65.5 dB (64.9) |
+| ota1 Cc, Cpin, Cpout | 0.50, 0.74, 0.30 pF | 0.55, 0.75, 0.30 pF | 0.45, 0.75, 0.29 pF |
+| ota2 gm, I0, A0 | 34.7 uS, 2.14 uA, 71.6 dB | 40.1 uS, 2.12 uA, 69.7 dB | 31.6 uS, 2.35 uA, 72.4 dB |
+| Cs1, Ci1 | 0.750, 3.00 pF | 0.825, 3.30 pF | 0.676, 2.70 pF |
+| Usable phase 1, phase 2 | 193.6, 168.4 ns | 192.9, 167.8 ns | 193.9, 168.8 ns |
+| Noise at integrator 1's input per cycle, thermal estimate | 285 uV | 252 uV | 322 uV |
+| ota1 flicker in 10 Hz to 10 kHz, estimate | 10.6 uV | 9.7 uV | 11.2 uV |
+| SNDR at -6 dBFS (with the flicker estimate) | 79.57 dB (79.68) | 81.05 dB (79.72) | 78.81 dB (78.96) |
+
+The thermal noise per cycle corresponds to 25, 22 and 28 uV in the band. The two SNDR
+figures of a corner come from different noise draws, so they can differ by a few tenths of
+a dB either way.
+
+The thermal noise is an estimate from `.noise`, because ngspice has no periodic noise analysis
+and its devices are silent in transient. ota1 and the phase-2 switches are analysed with the
+phases held, and the kT/C of Cs1 comes from a `.noise` of the sampling network. The sum is added
+to integrator 1's input once per cycle as random samples drawn from the run's seed. ota1's
+flicker noise in the band is printed separately and added, as white noise of the same in-band
+power, for a second SNDR figure that gates nothing.
+
+![Spectrum at -6 dBFS, model at tt](spectrum_tt.png)
+
+SNDR against input level from the model at tt (`make sndr-levels`, doc/sndr_levels.md, with
+the parameters of the sndr_model bench at tt on the extracted integrator 1) peaks at 80.3 dB at
+-5 and -3 dBFS. The loop overloads at -1 dBFS, where SNDR falls to 73.1 dB, and reads 46.8 dB
+at 0 dBFS. The dashed line has a slope of one. With no input the strongest in-band bin sits
+7 dB above the mean in-band bin, and a DC input of 1/256 of full scale puts a tone at fs times
+the bitstream mean (10 kHz, the band edge) 20 dB above the mean bin, at -87 dBFS.
+
+![SNDR against input level, model at tt](sndr_levels.png)
+
+## Controller flow
+
+flow/run.tcl takes cal_ctrl through the stock OpenROAD flow of the kit (synthesis, floorplan,
+placement, clock tree, routing, finishing) and times the routed netlist with a 5% derate at
+each corner alone. The setup slack is large at 2.56 MHz, so both corner figures are the hold
+slack. The routed netlist also runs the controller testbench in Icarus, whose activity sets
+the power figure.
+
+| Figure (controller_flow) | Value |
+|---|---|
+| Routing violations | 0 |
+| Slow corner (1.08 V, 125 C): setup, hold slack | 18.84 ns, 0.344 ns |
+| Fast corner (1.32 V, -40 C): setup, hold slack | 19.51 ns, 0.114 ns |
+| Standard-cell area (fill excluded), die | 3,186 um2, 12,147 um2 |
+| Power at 2.56 MHz, typical (1.2 V, 25 C), activity of the controller bench | 6.4 uW |
+| Power with OpenSTA's default activity, no VCD | 7.4 uW |
+| Controller bench on the routed netlist (zero delay) | 0 failed checks |
+
+The setup slack is set by the 20 ns bound on the asynchronous inputs rather than by the clock
+period.
+
+## Power
+
+The power bench converts a -6 dBFS tone at tt, 1.2 V and 27 C with integrator 1 extracted and
+averages the power drawn from the supply, the references, VCM and IBIAS over cycles 16 to 48:
+0.185 mW. The co-simulated controller draws nothing in ngspice, so its routed netlist's 6.4 uW
+from the flow (typical library, the activity of the controller bench, which spends most of its
+time in searches) is added beside it, for 0.191 mW in all against the limit of 0.70 mW.
+
+## Area
+
+| Cell | Area | Source |
+|---|---|---|
+| integrator1 (ota1, both bootstrapped switches, switches, capacitor arrays) | 64,811 um2 | extracted layout |
+| of which ota1 | 14,591 um2 | extracted layout |
+| of which one bootswitch | 1,633 um2 | extracted layout |
+| cal_ctrl | 3,186 um2 of cells on a 12,147 um2 die | flow |
+| integrator2, ota2, comparator, clockgen, trimdac, bias, VCMX, stage1 drivers, buffers | about 43,000 um2 | estimate |
+| Total | about 0.12 mm2 | estimate |
+
+The estimate for the undrawn blocks takes their device and capacitor area from the netlists
+(about 5,800 um2) and scales it by 7.4, the ratio of layout area to device and capacitor area
+of the drawn integrator 1. The wiring capacitance of the drawn cells is 1,858 fF in
+integrator1, 858 fF of it in ota1, and 68 fF in a bootswitch.
+
+## Plots
+
+![Bitstream density against a slow input ramp, extracted integrator 1, tt](ramp_tt.png)
+
+The ramp density comes from the ramp bench at tt of the CI run above (`make ramp` makes the
+same run and plot), with the density at each cycle set against the input 33 cycles earlier
+(31 for the filter, 2 for the loop).
+
+![Full-scale step of integrator 1, extracted, tt](int1_step_tt.png)
+
+The step is the full-scale step of int1_step at tt from the state extreme, on the extracted
+integrator 1, from the CI run above (`make step-plot` makes the same run and plot). Phase 2 opens about 28 ns into the window. The summing nodes
+(right axis) stay above 0 V while ota1 slews.
+
+![Integrator 1 layout](integrator1_layout.png)
+
+## Open items
+
+The open items are listed in `signoff/pending`, which CI prints. The sinc3 decimator and the
+chopped first OTA are later work of the specification. The layout wiring still places its pin
+drops by a search, the gating drivers of stage 1 are not drawn, and the search on transistors
+runs at ss_cold only.
