@@ -30,8 +30,11 @@ module int_step (
   output logic slew_sample
 );
 
-  // Voltages are differential and capacitors are per side. The pair steers
-  // gm*Va differentially until |Va - Vos| reaches von, then the whole of I0.
+  // The settling equations are those of Section 2 of *Sigma-delta modulator
+  // modeling analysis and design*, and the equation and table numbers below
+  // are the paper's. Voltages are differential and capacitors are per side.
+  // The pair steers gm*Va differentially until |Va - Vos| reaches von, then
+  // the whole of I0.
 
   real ceq_integrate, ceq_sample;
   real beta_integrate, beta_sample;

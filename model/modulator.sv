@@ -190,7 +190,7 @@ module modulator (
     if (!(noise1_rms >= 0.0 && noise2_rms >= 0.0))
       $fatal(1, "modulator: %s: noise must not be negative", path);
 
-    // Eq. 3 of the paper
+    // Eq. 3 of *Sigma-delta modulator modeling analysis and design*, Section 2
     ota1_von = ota1_i0 / ota1_gm;
     ota2_von = ota2_i0 / ota2_gm;
     loaded = 1'b1;

@@ -150,8 +150,8 @@ cal_ctrl (caught by controller_bench).
 ## Model
 
 The model (model/modulator.sv on model/int_step.sv) follows the two-phase settling equations
-of *Sigma-delta modulator modeling analysis and design* (Section 2, Eqs. 1 to 7 and Tables 1
-and 2). Each integrator slews while its OTA input exceeds von = I0/gm and then settles
+of *Sigma-delta modulator modeling analysis and design* (Section 2, Eqs. 1 to 3 and 6,
+Tables 1 and 2). Each integrator slews while its OTA input exceeds von = I0/gm and then settles
 linearly, with the load and feedback factor of each phase. Its parameters are measured at the
 run's corner by scripts/model_params.tcl on the extracted integrator 1 (ota1 with its
 integrating-phase load, biased from the IP's own mirrors) and on ota2.
