@@ -16,6 +16,7 @@ module int_step (
   input  real  t_usable,        // settling time of the integrating phase (s)
   input  real  t_sample,        // settling time of the sampling phase (s)
   input  real  vos,
+  input  real  swing,           // differential output limit (V)
   input  real  vin,             // input held on Cs1 at the end of sampling
   input  real  vdac,            // reference level during integration
   input  real  vo_previous,
@@ -39,6 +40,16 @@ module int_step (
   real ceq_integrate, ceq_sample;
   real beta_integrate, beta_sample;
   real voi_integrate, voi_sample;
+
+  // OUTPUT LIMIT
+  // An output past the swing is held at it. The charge that the output cannot take
+  // stays on the summing node, so Va is set back to match, Vo = Va/beta + Voi.
+  task automatic limit(input real voi, input real beta, inout real va, inout real vo);
+    if (vo > swing || vo < -swing) begin
+      vo = (vo > 0.0) ? swing : -swing;
+      va = (vo - voi) * beta;
+    end
+  endtask
 
   // The Miller OTA is treated as the single-stage OTA of the model with Cc as
   // its load, so the settling rate is beta*gm/Cc and the output slews at I0/Cc.
@@ -95,6 +106,7 @@ module int_step (
     // Eq. 6 is taken as Vo = Va/Fdc + Voi, the form that the static terms of
     // Table 2 assume.
     vo_integrate = va_integrate / beta_integrate + voi_integrate;
+    limit(voi_integrate, beta_integrate, va_integrate, vo_integrate);
 
     // SAMPLING PHASE
     // Cs2 arrives empty at the output. Its charge balance puts Cpin, not Cpout,
@@ -106,6 +118,7 @@ module int_step (
     settle(va0_sample, voi_sample, beta_sample, t_sample,
            va_sample, slew_sample);
     vo_sample = va_sample / beta_sample + voi_sample;
+    limit(voi_sample, beta_sample, va_sample, vo_sample);
   end
 
 endmodule

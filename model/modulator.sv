@@ -16,8 +16,8 @@ module modulator (
 );
 
   // PARAMETERS
-  localparam integer REQUIRED = 26;
-  localparam integer NAMES = 28;
+  localparam integer REQUIRED = 28;
+  localparam integer NAMES = 33;
   localparam real SWING_REFERENCE = 0.55;   // output swing of ota1_a0_swing (V)
 
   real value [0:NAMES-1];
@@ -29,6 +29,9 @@ module modulator (
   real ota2_gm, ota2_i0, ota2_a0, ota2_cc, ota2_cpin, ota2_cpout, ota2_vos, ota2_von;
   real ota1_a0_swing;
   bit  gain_falls = 1'b0;
+  real ota1_swing, ota2_swing;
+  real int1_reset_state, int2_reset_state;   // left after a reset, differential
+  real comparator_vos;                       // input at which the decision flips
   real cs1, ci1, cs2, cd2, ci2, ccomp;
   real vref, fs, t_usable1, t_usable2;
   real noise1_rms, noise2_rms;
@@ -46,8 +49,11 @@ module modulator (
       17: return "cd2";        18: return "ci2";        19: return "ccomp";
       20: return "vref";       21: return "fs";         22: return "t_usable1";
       23: return "t_usable2";  24: return "noise1_rms"; 25: return "noise2_rms";
-      26: return "ota1_a0_swing";
-      27: return "temp_c";
+      26: return "ota1_swing"; 27: return "ota2_swing";
+      28: return "ota1_a0_swing";
+      29: return "temp_c";
+      30: return "int1_reset_state";  31: return "int2_reset_state";
+      32: return "comparator_vos";
       default: return "";
     endcase
   endfunction
@@ -99,11 +105,21 @@ module modulator (
     return k == text.len();
   endfunction
 
-  function automatic real lookup(input string name);
+  function automatic integer index_of(input string name);
     integer k;
     for (k = 0; k < NAMES; k = k + 1)
-      if (parameter_name(k) == name) return value[k];
-    $fatal(1, "modulator: no parameter %s", name);
+      if (parameter_name(k) == name) return k;
+    return -1;
+  endfunction
+
+  function automatic real lookup(input string name);
+    if (index_of(name) < 0) $fatal(1, "modulator: no parameter %s", name);
+    return value[index_of(name)];
+  endfunction
+
+  // A parameter that a file may leave out
+  function automatic real optional(input string name, input real default_value);
+    return seen[index_of(name)] ? lookup(name) : default_value;
   endfunction
 
   task automatic read_parameters(input string path);
@@ -141,9 +157,7 @@ module modulator (
         corner = text;
         continue;
       end
-      index = -1;
-      for (k = 0; k < NAMES; k = k + 1)
-        if (parameter_name(k) == name) index = k;
+      index = index_of(name);
       if (index < 0)
         $fatal(1, "modulator: %s line %0d: unknown parameter %s", path, line_number, name);
       if (seen[index])
@@ -174,8 +188,13 @@ module modulator (
     t_usable2 = lookup("t_usable2");
     noise1_rms = lookup("noise1_rms");
     noise2_rms = lookup("noise2_rms");
-    gain_falls = seen[26];
-    ota1_a0_swing = gain_falls ? lookup("ota1_a0_swing") : ota1_a0;
+    ota1_swing = lookup("ota1_swing");
+    ota2_swing = lookup("ota2_swing");
+    gain_falls = seen[index_of("ota1_a0_swing")];
+    ota1_a0_swing = optional("ota1_a0_swing", ota1_a0);
+    int1_reset_state = optional("int1_reset_state", 0.0);
+    int2_reset_state = optional("int2_reset_state", 0.0);
+    comparator_vos = optional("comparator_vos", 0.0);
 
     if (!(ota1_gm > 0.0 && ota1_i0 > 0.0 && ota1_a0 > 1.0 && ota1_cc > 0.0
           && ota2_gm > 0.0 && ota2_i0 > 0.0 && ota2_a0 > 1.0 && ota2_cc > 0.0
@@ -189,6 +208,8 @@ module modulator (
       $fatal(1, "modulator: %s: vref, fs and the usable times must be positive, within a cycle", path);
     if (!(noise1_rms >= 0.0 && noise2_rms >= 0.0))
       $fatal(1, "modulator: %s: noise must not be negative", path);
+    if (!(ota1_swing > 0.0 && ota2_swing > 0.0))
+      $fatal(1, "modulator: %s: the output swings must be positive", path);
 
     // Eq. 3 of *Sigma-delta modulator modeling analysis and design*, Section 2
     ota1_von = ota1_i0 / ota1_gm;
@@ -198,6 +219,16 @@ module modulator (
 
   task automatic set_seed(input integer seed);
     noise_seed = seed;
+  endtask
+
+  // Offsets and reset states of one draw, in place of the parameter file's (V)
+  task automatic set_errors(input real ota1_offset, input real ota2_offset, input real comparator_offset,
+                            input real int1_reset, input real int2_reset);
+    ota1_vos = ota1_offset;
+    ota2_vos = ota2_offset;
+    comparator_vos = comparator_offset;
+    int1_reset_state = int1_reset;
+    int2_reset_state = int2_reset;
   endtask
 
   // GAIN AGAINST SWING
@@ -232,7 +263,7 @@ module modulator (
   int_step integrator1 (
     .gm(ota1_gm), .i0(ota1_i0), .von(ota1_von), .a0(a0_1), .cc(ota1_cc),
     .cpin(ota1_cpin), .cpout(ota1_cpout), .cs1(cs1), .ci1(ci1), .cs2(cs2),
-    .t_usable(t_usable2), .t_sample(t_usable1), .vos(vos_1),
+    .t_usable(t_usable2), .t_sample(t_usable1), .vos(vos_1), .swing(ota1_swing),
     .vin(vin_1), .vdac(vdac_1), .vo_previous(vo_previous_1), .va_previous(va_previous_1),
     .va0_integrate(va0_integrate_1), .va_integrate(va_integrate_1),
     .vo_integrate(vo_integrate_1), .slew_integrate(slew_integrate_1),
@@ -242,7 +273,7 @@ module modulator (
   int_step integrator2 (
     .gm(ota2_gm), .i0(ota2_i0), .von(ota2_von), .a0(ota2_a0), .cc(ota2_cc),
     .cpin(ota2_cpin), .cpout(ota2_cpout), .cs1(cs_2), .ci1(ci2), .cs2(ccomp),
-    .t_usable(t_usable2), .t_sample(t_usable1), .vos(ota2_vos),
+    .t_usable(t_usable2), .t_sample(t_usable1), .vos(ota2_vos), .swing(ota2_swing),
     .vin(vin_2), .vdac(vdac_2), .vo_previous(vo_previous_2), .va_previous(va_previous_2),
     .va0_integrate(va0_integrate_2), .va_integrate(va_integrate_2),
     .vo_integrate(vo_integrate_2), .slew_integrate(slew_integrate_2),
@@ -281,15 +312,16 @@ module modulator (
     held_2 = (started && !resetting) ? vo_integrate_2 : 0.0;
     int1_out <= held_1;
     int2_out <= held_2;
-    dout <= (held_2 >= 0.0);
-    dac_bit <= use_bit ? bit_in : (held_2 >= 0.0);
+    dout <= (held_2 >= comparator_vos);
+    dac_bit <= use_bit ? bit_in : (held_2 >= comparator_vos);
   end
 
   // PHASE 2 OPENS
   // The states at the end of phase 1 become the starting points, the input
   // is held and the DAC follows the decided bit. CAL shorts the input, takes
   // the DAC off both integrators and parks Cd2, so integrator 2 integrates
-  // through Cs2 alone.
+  // through Cs2 alone. On the release of a reset each integrator starts from
+  // its reset state, the charge that the reset leaves on its Ci.
   always @(negedge clk) begin
     real state_1, node_1, state_2, node_2, level;
     if (!loaded) $fatal(1, "modulator: clock started before read_parameters");
@@ -297,6 +329,9 @@ module modulator (
     if (int_rst || !started) begin
       state_1 = 0.0;  node_1 = 0.0;
       state_2 = 0.0;  node_2 = 0.0;
+    end else if (resetting) begin
+      state_1 = vo_sample_1 + int1_reset_state;  node_1 = va_sample_1;
+      state_2 = vo_sample_2 + int2_reset_state;  node_2 = va_sample_2;
     end else begin
       state_1 = vo_sample_1;  node_1 = va_sample_1;
       state_2 = vo_sample_2;  node_2 = va_sample_2;

@@ -7,6 +7,7 @@ source [file join [file dirname [info script]] offset.tcl]
 namespace eval model_params {
   variable root [file normalize [file join [file dirname [info script]] ..]]
   variable library_cells {ota2 comparator clockgen trimdac bootswitch}
+  variable swing_fall_db 20.0
 }
 
 # DECKS
@@ -247,6 +248,72 @@ proc model_params::slew_rate {wave name t_step span file_name} {
   expr {abs(0.4 * $change) / ($t60 - $t20)}
 }
 
+# OUTPUT SWING
+# A swing record holds one point a line, direction output gain, walking out
+# from rest in each direction. Returns a dict of direction to the points of
+# that walk, {output gain} in order.
+proc model_params::swing_points {file_name} {
+  set lines [split [string trim [values::read_text $file_name]] \n]
+  if {[regexp -all -inline {\S+} [lindex $lines 0]] ne {direction output_v gain}} {
+    error "$file_name: the header is not 'direction output_v gain'"
+  }
+  set walks [dict create]
+  set row_number 1
+  foreach line [lrange $lines 1 end] {
+    incr row_number
+    lassign [values::fields $file_name $line $row_number 3] direction output gain
+    set what "$file_name line $row_number"
+    set direction [values::number $direction $what]
+    set output [values::number $output $what]
+    set gain [values::number $gain $what]
+    if {$direction != 1.0 && $direction != -1.0} { error "$what: direction [format %g $direction] is not 1 or -1" }
+    if {$gain <= 0.0} { error "$what: the gain is [format %g $gain]" }
+    dict lappend walks [expr {int($direction)}] [list $output $gain]
+  }
+  if {[dict size $walks] != 2} { error "$file_name does not walk in both directions" }
+  return $walks
+}
+
+# The differential output swing is the output at which the DC gain has fallen
+# fall_db below its largest value in the sweep, interpolated in dB between the
+# two points around it, and the smaller of the two directions.
+proc model_params::output_swing {walks fall_db what} {
+  set peak 0.0
+  dict for {direction points} $walks {
+    foreach point $points { set peak [expr {max($peak, [lindex $point 1])}] }
+  }
+  set level_db [expr {20.0 * log10($peak) - $fall_db}]
+  set swings {}
+  dict for {direction points} $walks {
+    if {[llength $points] < 3} { error "$what: the walk towards $direction has fewer than three points" }
+    set found {}
+    set previous {}
+    foreach point $points {
+      lassign $point output gain
+      set gain_db [expr {20.0 * log10($gain)}]
+      if {$previous ne {}} {
+        lassign $previous previous_output previous_db
+        if {$direction * ($output - $previous_output) <= 0.0} {
+          error "$what: the output does not move towards $direction at [format %.4g $output] V"
+        }
+        if {$gain_db < $level_db} {
+          set found [expr {$previous_output + ($output - $previous_output)
+                           * ($previous_db - $level_db) / ($previous_db - $gain_db)}]
+          break
+        }
+      } elseif {$gain_db < $level_db} {
+        error "$what: the gain at rest is already [format %.1f $fall_db] dB below its peak"
+      }
+      set previous [list $output $gain_db]
+    }
+    if {$found eq ""} {
+      error "$what: the gain never falls [format %.1f $fall_db] dB towards $direction, so the sweep is too short"
+    }
+    lappend swings [expr {abs($found)}]
+  }
+  tcl::mathfunc::min {*}$swings
+}
+
 # NOISE
 # Spectra are in V per root Hz, as ngspice writes them. Trapezoids on the
 # power density between f_low and f_high.
@@ -312,8 +379,9 @@ namespace eval model_params {
     ota1_gm ota1_i0 ota1_a0 ota1_cc ota1_cpin ota1_cpout ota1_vos
     ota2_gm ota2_i0 ota2_a0 ota2_cc ota2_cpin ota2_cpout ota2_vos
     cs1 ci1 cs2 cd2 ci2 ccomp vref fs t_usable1 t_usable2 noise1_rms noise2_rms
+    ota1_swing ota2_swing
   }
-  variable optional {ota1_a0_swing temp_c corner}
+  variable optional {ota1_a0_swing temp_c corner int1_reset_state int2_reset_state comparator_vos}
 }
 
 proc model_params::write_parameters {file_name parameters {comments {}}} {
@@ -431,6 +499,14 @@ proc model_params::measure {folder corner temp_c {noiseless 0} {with_offset 0}} 
   dict set p ota2_i0 [expr {0.5 * ($up2 + $down2) * $cc}]
   dict set p ota2_vos 0.0
 
+  # OUTPUT SWING
+  variable swing_fall_db
+  lassign [run_deck model_swing $folder] deck_folder
+  foreach ota {ota1 ota2} {
+    set file_name [file join $deck_folder ${ota}_swing.txt]
+    dict set p ${ota}_swing [output_swing [swing_points $file_name] $swing_fall_db $file_name]
+  }
+
   # PHASES
   # The reference switches of phase 2 close on a gate edge of about 50 ns, which
   # counts here as a step at its middle, so phase 2 loses 25 ns.
@@ -476,6 +552,7 @@ proc model_params::measure {folder corner temp_c {noiseless 0} {with_offset 0}} 
     dict set f ${ota}_cc_pf [expr {[dict get $p ${ota}_cc] * 1e12}]
     dict set f ${ota}_cpin_pf [expr {[dict get $p ${ota}_cpin] * 1e12}]
     dict set f ${ota}_cpout_pf [expr {[dict get $p ${ota}_cpout] * 1e12}]
+    dict set f ${ota}_swing_v [dict get $p ${ota}_swing]
   }
   dict set f ota1_slew_up_v_per_us [expr {$up * 1e-6}]
   dict set f ota1_slew_down_v_per_us [expr {$down * 1e-6}]

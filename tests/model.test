@@ -98,6 +98,26 @@ test model-3 {drive mode follows the given input and bits} -body {
   list [dict get $run mode] [expr {$worst < 1e-4}] [expr {[lrange $own 0 99] eq [lrange $given 0 99]}]
 } -result {drive 1 1}
 
+# OUTPUT LIMIT
+# With the DAC held at +vref and no input, integrator 1 steps by -0.2 V a
+# cycle, so it stops at a swing of 0.3 V in phase 2 of cycle 1 and holds
+# there after both phases of the 30 cycles that follow.
+test model-9 {integrator 1 stops at its swing when driven past it} -body {
+  set limited [variant limited.txt $ideal ota1_swing "ota1_swing = 0.3"]
+  set drive [write_file limit_drive.txt [string repeat "0 1\n" 32]]
+  set dir [run_dir limited]
+  figures [run_script model_run.tcl -params $limited -cycles 32 -drive $drive -out $dir]
+  set largest 0.0
+  set held 0
+  foreach line [read_lines [file join $dir int1.txt]] {
+    lassign $line cycle after2 after1
+    set largest [expr {max($largest, abs($after2), abs($after1))}]
+    if {$cycle >= 2 && abs($after2 + 0.3) < 1e-9 && abs($after1 + 0.3) < 1e-9} { incr held }
+  }
+  set first [lindex [read_lines [file join $dir int1.txt]] 0]
+  list [expr {$largest <= 0.3 + 1e-12}] $held [near [lindex $first 1] -0.2 1e-6]
+} -result {1 30 1}
+
 # TYPICAL BLOCKS
 # Hand-typed typical figures with kT/C noise: below the ideal loop by the
 # noise and above the specification's 72 dB.

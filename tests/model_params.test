@@ -192,6 +192,39 @@ test noise-4 {a negative density is refused} -body {
   refusal { model_params::total_noise [loopgain::read_record $bad] across $bad }
 } -result refused
 
+# OUTPUT SWING
+# A gain of 1000/(1 + (v/scale)^8) has fallen 20 dB, to 100, at v = scale 9^(1/8),
+# 1.0529 V for a scale of 0.8 and 0.9213 V for 0.7. The walk steps by 10 mV.
+proc swing_record {name positive_scale negative_scale {last 1.4}} {
+  set lines {"direction output_v gain"}
+  foreach direction {1 -1} scale [list $positive_scale $negative_scale] {
+    for {set k 0} {$k * 0.01 <= $last} {incr k} {
+      set v [expr {$k * 0.01}]
+      lappend lines [format "%d %.6f %.6f" $direction [expr {$direction * $v}] [expr {1000.0 / (1.0 + ($v / $scale) ** 8)}]]
+    }
+  }
+  write_file $name [join $lines \n]\n
+}
+
+test swing-1 {the output where the gain has fallen 20 dB, the smaller direction, in either order} -body {
+  set first [swing_record swing_a.txt 0.8 0.7]
+  set second [swing_record swing_b.txt 0.7 0.8]
+  set expected [expr {0.7 * 9.0 ** 0.125}]
+  list [near [model_params::output_swing [model_params::swing_points $first] 20.0 $first] $expected 0.002] \
+      [near [model_params::output_swing [model_params::swing_points $second] 20.0 $second] $expected 0.002] \
+      [near [model_params::output_swing [model_params::swing_points $first] 6.0 $first] [expr {0.7 * (10.0 ** 0.3 - 1.0) ** 0.125}] 0.002]
+} -result {1 1 1}
+
+test swing-2 {a sweep too short, one direction only, a garbled, backwards or missing record is refused} -body {
+  set short [swing_record short_swing.txt 0.8 0.7 0.9]
+  set one [write_file one_way.txt "direction output_v gain\n1 0 1000\n1 0.5 900\n1 1.0 10\n"]
+  set garbled [write_file garbled_swing.txt "direction output_v gain\n1 0 1000\n1 0.5x 900\n1 1.0 10\n-1 0 1000\n-1 -1 5\n"]
+  set backwards [write_file backwards_swing.txt "direction output_v gain\n1 0 1000\n1 0.5 900\n1 0.4 10\n-1 0 1000\n-1 -0.5 900\n-1 -1 5\n"]
+  lmap file [list $short $one $garbled $backwards [file join $cases no_such_swing.txt]] {
+    refusal { model_params::output_swing [model_params::swing_points $file] 20.0 $file }
+  }
+} -result {refused refused refused refused refused}
+
 # PARAMETER FILE
 set complete [dict create]
 foreach name $model_params::required { dict set complete $name 1e-12 }
