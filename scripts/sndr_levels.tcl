@@ -2,6 +2,7 @@
 
 source [file join [file dirname [info script]] sndr.tcl]
 source [file join [file dirname [info script]] model_run.tcl]
+source [file join [file dirname [info script]] provenance.tcl]
 
 namespace eval sndr_levels {
   variable root [file normalize [file join [file dirname [info script]] ..]]
@@ -135,7 +136,7 @@ plot "@DATA@" using 2:3 every ::2 with lines lc rgb "#1f5fa8"
 }
 
 # RECORD
-proc sndr_levels::record {file_name params source rows peak overload zero small dc_volts} {
+proc sndr_levels::record {file_name params source commit rows peak overload zero small dc_volts} {
   variable cycles
   variable osr
   variable fall_db
@@ -148,7 +149,9 @@ proc sndr_levels::record {file_name params source rows peak overload zero small 
   lappend lines ""
   lappend lines [format "We ran the real-number model of the loop (model/modulator.sv with model/int_step.sv) for %d cycles at each input level, with the tone in bin %d (%.0f Hz) and a 4-term Blackman-Harris window, and read the SNDR over the %.0f Hz band (OSR %d) with scripts/sndr.tcl. Every figure here comes from the model, not from a transistor run." $cycles $bin [expr {$bin * $fs / $cycles}] [expr {$fs / (2.0 * $osr)}] $osr]
   lappend lines ""
-  lappend lines "The block parameters are $source, and the run used these values:"
+  lappend lines "This sweep ran at commit $commit. The block parameters are $source, and the run used these values:"
+  lappend lines ""
+  foreach comment [provenance::comments $params] { lappend lines "> $comment" }
   lappend lines ""
   lappend lines "| Parameter | Value |"
   lappend lines "|---|---|"
@@ -212,7 +215,8 @@ proc sndr_levels::main {arguments} {
   if {[string match "tests/cases/*" $relative]} {
     set source "the typical test input $relative, typed by hand from the design figures and not extracted from block simulations"
   } else {
-    set source "those that scripts/model_params.tcl extracted from block simulations ($relative)"
+    set run [file dirname $relative]
+    set source "those that scripts/model_params.tcl extracted from block simulations in the sndr_model run $run ($relative, whose header follows)"
   }
   set fs [model_run::parameter $params fs]
 
@@ -232,7 +236,10 @@ proc sndr_levels::main {arguments} {
   set dc_volts [expr {$dc_fraction * $vref}]
   set zero [idle [run $params [file join $out idle_zero] {-level off}]]
   set small [idle [run $params [file join $out idle_dc] [list -level off -dc $dc_volts]]]
-  record [dict get $options -record] $params $source $rows $peak $overload $zero $small $dc_volts
+  set outputs [list [dict get $options -record]]
+  if {[dict exists $options -plot]} { lappend outputs [dict get $options -plot] }
+  record [dict get $options -record] $params $source [provenance::commit $root $outputs] \
+      $rows $peak $overload $zero $small $dc_volts
   if {[dict exists $options -plot]} { plot_levels $rows [dict get $options -plot] }
   puts [format "peak_sndr_db = %.2f" [lindex $peak 1]]
   puts "peak_level_dbfs = [lindex $peak 0]"

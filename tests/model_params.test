@@ -243,6 +243,16 @@ test file-2 {a missing name, an unknown name or a NaN is refused} -body {
       [refusal { model_params::write_parameters $file_name [dict merge $complete {ota1_gm NaN}] }]
 } -result {refused refused refused}
 
+# PROVENANCE
+test provenance-1 {a record names the commit of the work tree, and refuses a folder outside one} -body {
+  set outside [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] outside_git_[pid]]
+  file mkdir $outside
+  set result [list [regexp {^[0-9a-f]{7}( with uncommitted changes to .+)?$} [provenance::commit [file join $here ..]]] \
+                  [refusal { provenance::commit $outside }]]
+  file delete -force $outside
+  return $result
+} -result {1 refused}
+
 # DECKS
 test deck-1 {error lines of an ngspice log are found, a printed figure named error is not} -body {
   list [llength [model_params::log_errors "Error: RHS invalid\nerror_count = 0\nTimestep too small; time = 1e-9\nwidth = 1"]] \
