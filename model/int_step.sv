@@ -89,7 +89,10 @@ module int_step (
     va_end = va_inf + (va_start - va_inf) * $exp(a1 * t);
   endtask
 
-  always @* begin
+  // Icarus leaves the inputs that only the tasks read out of @*, so an offset
+  // that changed alone would not be seen. The list names every input.
+  always @(gm, i0, von, a0, cc, cpin, cpout, cs1, ci1, cs2, t_usable, t_sample, vos, swing,
+           vin, vdac, vo_previous, va_previous) begin
     real vins;
 
     // INTEGRATING PHASE
