@@ -1,4 +1,4 @@
-// Runs the loop model for a set number of cycles on a tone or on a recorded drive, and writes its bits and integrator-1 states.
+// Runs the loop model for a set number of cycles on a tone or on a recorded drive, and writes its bits and integrator states.
 
 `timescale 1ns/1ps
 
@@ -21,7 +21,7 @@ module modulator_tb;
   string params, out, drive;
   integer cycles, tone_bin, seed;
   real level_dbfs, amplitude, dc, period, after_phase1;
-  integer drive_file, bits_file, int1_file;
+  integer drive_file, bits_file, int1_file, int2_file;
   integer k, count, drive_bit;
   real drive_vin;
   string line, rest;
@@ -74,7 +74,8 @@ module modulator_tb;
 
     bits_file = $fopen({out, "/bits.txt"}, "w");
     int1_file = $fopen({out, "/int1.txt"}, "w");
-    if (bits_file == 0 || int1_file == 0) $fatal(1, "modulator_tb: cannot write in %s", out);
+    int2_file = $fopen({out, "/int2.txt"}, "w");
+    if (bits_file == 0 || int1_file == 0 || int2_file == 0) $fatal(1, "modulator_tb: cannot write in %s", out);
 
     // CYCLES
     // A cycle opens on the rising edge. The bit is read just after it, the
@@ -98,11 +99,13 @@ module modulator_tb;
       if (int1_out != int1_out || after_phase1 != after_phase1)
         $fatal(1, "modulator_tb: integrator 1 is not a number in cycle %0d", k);
       $fdisplay(int1_file, "%0d %.9e %.9e", k, int1_out, after_phase1);
+      $fdisplay(int2_file, "%0d %.9e", k, int2_out);
       if (k + 1 < cycles) write_bit(k + 1);
     end
 
     $fclose(bits_file);
     $fclose(int1_file);
+    $fclose(int2_file);
     if (drive_file != 0) $fclose(drive_file);
     $finish;
   end

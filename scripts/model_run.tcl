@@ -60,7 +60,7 @@ proc model_run::main {arguments} {
   if {![string is integer -strict $seed]} { error "-seed must be an integer" }
   set out [file normalize [dict get $options -out]]
   file mkdir $out
-  file delete -force [file join $out bits.txt] [file join $out int1.txt]
+  file delete -force [file join $out bits.txt] [file join $out int1.txt] [file join $out int2.txt]
 
   set plusargs [list +params=$params +cycles=$cycles +out=$out +seed=$seed]
   if {[dict exists $options -drive]} {
@@ -96,7 +96,7 @@ proc model_run::main {arguments} {
   set log [exec vvp -n $vvp {*}$plusargs 2>@ stderr]
   if {[regexp -line {^.*(FATAL|ERROR|error).*$} $log line]} { error "model run failed: $line" }
 
-  foreach name {bits.txt int1.txt} {
+  foreach name {bits.txt int1.txt int2.txt} {
     set count [count_lines [file join $out $name]]
     if {$count != $cycles} { error "$name holds $count lines, expected $cycles" }
   }

@@ -19,6 +19,23 @@ proc sndr_levels::run {params out arguments} {
   return [file join $out bits.txt]
 }
 
+# INTEGRATOR 2
+# The largest magnitude that integrator 2 reached after phase 2, and the
+# cycles in which it sat at its swing
+proc sndr_levels::limited {file_name swing} {
+  set largest 0.0
+  set held 0
+  set row_number 0
+  foreach line [split [string trim [values::read_text $file_name]] \n] {
+    incr row_number
+    lassign [values::fields $file_name $line $row_number 2] cycle state
+    set state [expr {abs([values::number $state "$file_name line $row_number"])}]
+    set largest [expr {max($largest, $state)}]
+    if {$state >= $swing * (1.0 - 1e-9)} { incr held }
+  }
+  list $largest $held
+}
+
 proc sndr_levels::parameter_text {params} {
   set lines {}
   foreach line [split [values::read_text $params] \n] {
@@ -39,7 +56,8 @@ proc sndr_levels::sweep {params out} {
     set bits [run $params [file join $out level_$level] [list -level $level]]
     set bin [model_run::default_bin $cycles [model_run::parameter $params fs]]
     set result [sndr::measure [sndr::read_record $bits 0] $osr $bin]
-    lappend rows [list $level [dict get $result sndr_db] [dict get $result signal_dbfs]]
+    lassign [limited [file join $out level_$level int2.txt] [model_run::parameter $params ota2_swing]] largest held
+    lappend rows [list $level [dict get $result sndr_db] [dict get $result signal_dbfs] $largest $held]
     puts stderr [format "level %4s dBFS: SNDR %.1f dB" $level [dict get $result sndr_db]]
   }
   return $rows
@@ -162,10 +180,13 @@ proc sndr_levels::record {file_name params source commit rows peak overload zero
   lappend lines ""
   lappend lines "## Results"
   lappend lines ""
-  lappend lines "| Input (dBFS) | SNDR (dB) | Tone read (dBFS) |"
-  lappend lines "|---|---|---|"
+  lappend lines [format "Both integrators are held at the output swings of their OTAs (%s V for ota1 and %s V for ota2, differential). The last two columns give the largest integrator-2 state after phase 2 and the number of the %d cycles in which it sat at its swing." \
+                     [format %.3f [model_run::parameter $params ota1_swing]] [format %.3f [model_run::parameter $params ota2_swing]] $cycles]
+  lappend lines ""
+  lappend lines "| Input (dBFS) | SNDR (dB) | Tone read (dBFS) | Largest integrator-2 state (V) | Cycles at the swing |"
+  lappend lines "|---|---|---|---|---|"
   foreach row $rows {
-    lappend lines [format "| %s | %.1f | %.2f |" [lindex $row 0] [lindex $row 1] [lindex $row 2]]
+    lappend lines [format "| %s | %.1f | %.2f | %.3f | %d |" {*}$row]
   }
   lappend lines ""
   lappend lines [format "The peak SNDR is %.1f dB at %s dBFS." [lindex $peak 1] [lindex $peak 0]]

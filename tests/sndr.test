@@ -1,5 +1,6 @@
 source [file join [file dirname [info script]] common.tcl]
 source [file join $scripts sndr.tcl]
+source [file join $scripts sndr_levels.tcl]
 
 # GENERATORS
 # Sines given as {amplitude bin} in units of full scale (the bin may be
@@ -109,6 +110,26 @@ test sndr-7 {spectrum file: one row a bin up to Nyquist, the tone near 0 dB less
   set peak [lindex $lines 12]
   list [llength $lines] [lindex $peak 0] [lindex $peak 1] [expr {[lindex $peak 2] < -6.0 && [lindex $peak 2] > -16.0}]
 } -result {2050 11 1.100000e+01 1}
+
+# LEVEL SWEEP
+# Overload is the first level past the peak more than 6 dB below it.
+test levels-1 {peak and overload of a level sweep, the peak early or late} -body {
+  set late {{-10 70.0} {-5 80.0} {-3 81.0} {-1 76.0} {0 40.0}}
+  set early {{-10 82.0} {-5 80.0} {-3 77.0} {-1 75.0} {0 60.0}}
+  set flat {{-10 70.0} {-5 80.0} {-3 81.0} {-1 78.0} {0 75.5}}
+  list [sndr_levels::overload $late] [sndr_levels::overload $early] [lindex [sndr_levels::overload $flat] 1]
+} -result {{{-3 81.0} 0} {{-10 82.0} -1} none}
+
+test levels-2 {largest integrator-2 state and the cycles at the swing, in either sign} -body {
+  set file [write_file int2.txt "0 5.0e-01\n1 -1.0e+00\n2 1.0e+00\n3 9.99999999999e-01\n4 -9.9e-01\n"]
+  sndr_levels::limited $file 1.0
+} -result {1.0 3}
+
+test levels-3 {a garbled, short-row or missing integrator-2 record is refused} -body {
+  list [catch { sndr_levels::limited [write_file int2_bad.txt "0 5.0e-01\n1 x\n"] 1.0 }] \
+      [catch { sndr_levels::limited [write_file int2_short.txt "0 5.0e-01\n1\n"] 1.0 }] \
+      [catch { sndr_levels::limited [file join [temporaryDirectory] no_int2.txt] 1.0 }]
+} -result {1 1 1}
 
 # REFUSED RECORDS
 test sndr-8 {short record} -body {
