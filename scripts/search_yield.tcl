@@ -181,7 +181,7 @@ proc search_yield::record {file_name params spreads_file commit count seed secti
   lappend lines ""
   lappend lines "# Offset search on the model"
   lappend lines ""
-  lappend lines "We ran the controller (rtl/cal_ctrl.sv) around the real-number loop model once for each of $count draws (seed $seed) of the offsets and reset states below. Each draw takes ota1's offset before trim, the trim step, the states that both integrators are left at after a reset, ota2's offset and the comparator's offset from Gaussian spreads. The residual is the draw's offset less the trim at the chosen code, and the nearest code is the one with the smallest residual. Every figure here comes from the model, and the spreads come from transistor runs or records as listed."
+  lappend lines "We ran the controller (rtl/cal_ctrl.sv) around the real-number loop model once for each of $count draws (seed $seed) of the offsets and reset states below. Each draw takes ota1's offset before trim, the trim step, the states that both integrators are left at after a reset, ota2's offset and the comparator's offset from Gaussian spreads. The model also adds the thermal noise estimate of its parameter file every cycle, from the seed. The residual is the draw's offset less the trim at the chosen code, and the nearest code is the one with the smallest residual. Every figure here comes from the model, and the spreads come from transistor runs or records as listed."
   lappend lines ""
   lappend lines "The run was made at commit $commit, with the spreads of [string map [list $root/ ""] $spreads_file] and the model parameters of $relative, whose header reads:"
   lappend lines ""
