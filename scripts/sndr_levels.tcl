@@ -2,6 +2,7 @@
 
 source [file join [file dirname [info script]] sndr.tcl]
 source [file join [file dirname [info script]] model_run.tcl]
+source [file join [file dirname [info script]] provenance.tcl]
 
 namespace eval sndr_levels {
   variable root [file normalize [file join [file dirname [info script]] ..]]
@@ -16,6 +17,23 @@ proc sndr_levels::run {params out arguments} {
   variable cycles
   model_run::main [list -params $params -cycles $cycles -out $out {*}$arguments]
   return [file join $out bits.txt]
+}
+
+# INTEGRATOR 2
+# The largest magnitude that integrator 2 reached after phase 2, and the
+# cycles in which it sat at its swing
+proc sndr_levels::limited {file_name swing} {
+  set largest 0.0
+  set held 0
+  set row_number 0
+  foreach line [split [string trim [values::read_text $file_name]] \n] {
+    incr row_number
+    lassign [values::fields $file_name $line $row_number 2] cycle state
+    set state [expr {abs([values::number $state "$file_name line $row_number"])}]
+    set largest [expr {max($largest, $state)}]
+    if {$state >= $swing * (1.0 - 1e-9)} { incr held }
+  }
+  list $largest $held
 }
 
 proc sndr_levels::parameter_text {params} {
@@ -38,7 +56,8 @@ proc sndr_levels::sweep {params out} {
     set bits [run $params [file join $out level_$level] [list -level $level]]
     set bin [model_run::default_bin $cycles [model_run::parameter $params fs]]
     set result [sndr::measure [sndr::read_record $bits 0] $osr $bin]
-    lappend rows [list $level [dict get $result sndr_db] [dict get $result signal_dbfs]]
+    lassign [limited [file join $out level_$level int2.txt] [model_run::parameter $params ota2_swing]] largest held
+    lappend rows [list $level [dict get $result sndr_db] [dict get $result signal_dbfs] $largest $held]
     puts stderr [format "level %4s dBFS: SNDR %.1f dB" $level [dict get $result sndr_db]]
   }
   return $rows
@@ -135,7 +154,7 @@ plot "@DATA@" using 2:3 every ::2 with lines lc rgb "#1f5fa8"
 }
 
 # RECORD
-proc sndr_levels::record {file_name params source rows peak overload zero small dc_volts} {
+proc sndr_levels::record {file_name params source commit rows peak overload zero small dc_volts} {
   variable cycles
   variable osr
   variable fall_db
@@ -148,7 +167,9 @@ proc sndr_levels::record {file_name params source rows peak overload zero small 
   lappend lines ""
   lappend lines [format "We ran the real-number model of the loop (model/modulator.sv with model/int_step.sv) for %d cycles at each input level, with the tone in bin %d (%.0f Hz) and a 4-term Blackman-Harris window, and read the SNDR over the %.0f Hz band (OSR %d) with scripts/sndr.tcl. Every figure here comes from the model, not from a transistor run." $cycles $bin [expr {$bin * $fs / $cycles}] [expr {$fs / (2.0 * $osr)}] $osr]
   lappend lines ""
-  lappend lines "The block parameters are $source, and the run used these values:"
+  lappend lines "This sweep ran at commit $commit. The block parameters are $source, and the run used these values:"
+  lappend lines ""
+  foreach comment [provenance::comments $params] { lappend lines "> $comment" }
   lappend lines ""
   lappend lines "| Parameter | Value |"
   lappend lines "|---|---|"
@@ -159,10 +180,13 @@ proc sndr_levels::record {file_name params source rows peak overload zero small 
   lappend lines ""
   lappend lines "## Results"
   lappend lines ""
-  lappend lines "| Input (dBFS) | SNDR (dB) | Tone read (dBFS) |"
-  lappend lines "|---|---|---|"
+  lappend lines [format "Both integrators are held at the output swings of their OTAs (%s V for ota1 and %s V for ota2, differential). The last two columns give the largest integrator-2 state after phase 2 and the number of the %d cycles in which it sat at its swing." \
+                     [format %.3f [model_run::parameter $params ota1_swing]] [format %.3f [model_run::parameter $params ota2_swing]] $cycles]
+  lappend lines ""
+  lappend lines "| Input (dBFS) | SNDR (dB) | Tone read (dBFS) | Largest integrator-2 state (V) | Cycles at the swing |"
+  lappend lines "|---|---|---|---|---|"
   foreach row $rows {
-    lappend lines [format "| %s | %.1f | %.2f |" [lindex $row 0] [lindex $row 1] [lindex $row 2]]
+    lappend lines [format "| %s | %.1f | %.2f | %.3f | %d |" {*}$row]
   }
   lappend lines ""
   lappend lines [format "The peak SNDR is %.1f dB at %s dBFS." [lindex $peak 1] [lindex $peak 0]]
@@ -212,7 +236,8 @@ proc sndr_levels::main {arguments} {
   if {[string match "tests/cases/*" $relative]} {
     set source "the typical test input $relative, typed by hand from the design figures and not extracted from block simulations"
   } else {
-    set source "those that scripts/model_params.tcl extracted from block simulations ($relative)"
+    set run [file dirname $relative]
+    set source "those that scripts/model_params.tcl extracted from block simulations in the sndr_model run $run ($relative, whose header follows)"
   }
   set fs [model_run::parameter $params fs]
 
@@ -232,7 +257,10 @@ proc sndr_levels::main {arguments} {
   set dc_volts [expr {$dc_fraction * $vref}]
   set zero [idle [run $params [file join $out idle_zero] {-level off}]]
   set small [idle [run $params [file join $out idle_dc] [list -level off -dc $dc_volts]]]
-  record [dict get $options -record] $params $source $rows $peak $overload $zero $small $dc_volts
+  set outputs [list [dict get $options -record]]
+  if {[dict exists $options -plot]} { lappend outputs [dict get $options -plot] }
+  record [dict get $options -record] $params $source [provenance::commit $root $outputs] \
+      $rows $peak $overload $zero $small $dc_volts
   if {[dict exists $options -plot]} { plot_levels $rows [dict get $options -plot] }
   puts [format "peak_sndr_db = %.2f" [lindex $peak 1]]
   puts "peak_level_dbfs = [lindex $peak 0]"
