@@ -1,6 +1,6 @@
 # INTEGRATOR1 LAYOUT
-# bootswitch as a cell, then integrator1 (spice/integrator1.spice) around instances of
-# ota1 and bootswitch. Run by `make layout` in build/layout after ota1.tcl. Above the
+# bootswitch and resetswitch as cells, then integrator1 (spice/integrator1.spice) around instances of
+# ota1, bootswitch and resetswitch. Run by `make layout` in build/layout after ota1.tcl. Above the
 # routing channel: ota1 and the Ci1 array; below it: the Cs1 array, the two input
 # switches and the kit switches, the INP half left of the INN half, whose N-side devices
 # are mirrored. Each subcell's pins leave its right side on Metal3 at the heights that
@@ -10,31 +10,39 @@ source [file join [file dirname [info script]] procs.tcl]
 set P sg13_lv_pmos
 set N sg13_lv_nmos
 
-# BOOTSWITCH
-load bootswitch
-select top cell
-box values 0 0 0 0
-reset_routes
-set top [list "mos M7 $P 0.3 0.13 1 TOPGATE CK VDD VDD" "mos M2 $P 0.5 0.13 1 OUT CKB IN VDD" \
-    "mos M5 $P 1 0.13 1 VDD GATE TOP TOP" "mos M6 $P 0.3 0.5 1 TOP TOPGATE GATE TOP" \
-    {cap C1 12.9 TOP BOTTOM}]
-set bot [list "mos M1 $N 1.5 0.5 2 IN GATE OUT VSS" "mos M3 $N 1 0.13 1 IN GATE BOTTOM VSS" \
-    "mos M4 $N 1 0.13 1 BOTTOM CKB VSS VSS" "mos M8 $N 0.5 0.13 1 TOPGATE CK BOTTOM VSS" \
-    "mos M9 $N 0.5 0.13 1 TOPGATE GATE BOTTOM VSS" "mos M10 $N 2 0.13 1 GATE VDD DISCHARGE VSS" \
-    "mos M11 $N 2 0.13 1 DISCHARGE CKB VSS VSS"]
-set pins {VDD VSS CK CKB IN OUT}
-set nets [spec_nets $pins [concat $top $bot]]
-set yc 0.6
-set yt [expr {$yc + [channel [llength $nets]] + 0.6}]
-set xb [row_centred 0 top $bot]
-set xb [expr {max($xb, [row_centred $yt bottom $top])}]
-route $yc $nets [expr {$xb + 1.0}] $pins \
-    [list VSS [expr {-[row_height $bot] - 1.0}] VDD [expr {$yt + [row_height $top] + 1.0}]] \
-    {DISCHARGE BOTTOM CKB IN GATE CK OUT TOPGATE TOP}
-paint_vias
-select top cell
-puts "bootswitch box [box values]"
-writeall force bootswitch {*}$made
+# BOOTSTRAPPED SWITCHES
+# bootswitch samples the input, resetswitch shorts the OTA outputs in reset. They differ
+# only in the main device M1, given as {width of a finger, length, fingers}.
+proc boot_cell {name m1} {
+    global P N made
+    load $name
+    select top cell
+    box values 0 0 0 0
+    reset_routes
+    lassign $m1 w l nf
+    set top [list "mos M7 $P 0.3 0.13 1 TOPGATE CK VDD VDD" "mos M2 $P 0.5 0.13 1 OUT CKB IN VDD" \
+        "mos M5 $P 1 0.13 1 VDD GATE TOP TOP" "mos M6 $P 0.3 0.5 1 TOP TOPGATE GATE TOP" \
+        {cap C1 12.9 TOP BOTTOM}]
+    set bot [list "mos M1 $N $w $l $nf IN GATE OUT VSS" "mos M3 $N 1 0.13 1 IN GATE BOTTOM VSS" \
+        "mos M4 $N 1 0.13 1 BOTTOM CKB VSS VSS" "mos M8 $N 0.5 0.13 1 TOPGATE CK BOTTOM VSS" \
+        "mos M9 $N 0.5 0.13 1 TOPGATE GATE BOTTOM VSS" "mos M10 $N 2 0.13 1 GATE VDD DISCHARGE VSS" \
+        "mos M11 $N 2 0.13 1 DISCHARGE CKB VSS VSS"]
+    set pins {VDD VSS CK CKB IN OUT}
+    set nets [spec_nets $pins [concat $top $bot]]
+    set yc 0.6
+    set yt [expr {$yc + [channel [llength $nets]] + 0.6}]
+    set xb [row_centred 0 top $bot]
+    set xb [expr {max($xb, [row_centred $yt bottom $top])}]
+    route $yc $nets [expr {$xb + 1.0}] $pins \
+        [list VSS [expr {-[row_height $bot] - 1.0}] VDD [expr {$yt + [row_height $top] + 1.0}]] \
+        {DISCHARGE BOTTOM CKB IN GATE CK OUT TOPGATE TOP}
+    paint_vias
+    select top cell
+    puts "$name box [box values]"
+    writeall force $name {*}[lmap c [lsort -unique $made] {expr {[file exists $c.mag] ? [continue] : $c}}]
+}
+boot_cell bootswitch {1.5 0.5 2}
+boot_cell resetswitch {2 0.13 4}
 
 # INTEGRATOR1
 # The labels of a saved cell: {name x y}, in um.
@@ -180,7 +188,7 @@ proc cap_rows {name x0 y0 cols rows side} {
     return [expr {$xa + 6.5}]
 }
 
-foreach cell {ota1 bootswitch} {
+foreach cell {ota1 bootswitch resetswitch} {
     load $cell
     select top cell
     set bbox($cell) [box values]
@@ -223,6 +231,7 @@ set cn {right RPN LPN}
 set x1 [cap_rows cs 7.0 -69.44 3 [list $d $cp $cn $d] above]
 set x [subcell bootswitch [expr {$x1 + 4.0}] 0 top {VDD VDD VSS VSS CK CKIN CKB CKINB IN INP OUT LPP}]
 set x [subcell bootswitch [expr {$x + 2.0}] 0 top {VDD VDD VSS VSS CK CKIN CKB CKINB IN INN OUT LPN}]
+set x [subcell resetswitch [expr {$x + 2.0}] 0 top {VDD VDD VSS VSS CK INT_RST CKB INT_RSTB IN OUTP OUT OUTN}]
 set switches [list \
     "mos MSHP $N 1 0.13 1 LPP SHORT VREFN VSS" "mos MRPP $P 4 0.13 2 LPP GRP_P VREFP VDD" \
     "mos MRNP $N 3 0.13 1 LPP GRN_P VREFN VSS" "mos MVCP $N 2 0.13 1 RPP GVC VCMX VSS" \
@@ -239,6 +248,6 @@ route $yc $nets $xe $pins {} $order
 paint_vias
 select top cell
 puts "integrator1 box [box values]"
-# Devices that the generator shares with ota1 or bootswitch are saved already.
+# Devices that the generator shares with ota1 or the switches are saved already.
 writeall force integrator1 {*}[lmap c [lsort -unique $made] {expr {[file exists $c.mag] ? [continue] : $c}}]
 quit -noprompt

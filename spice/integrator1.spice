@@ -97,6 +97,10 @@ xcd_18 VSS VSS cap_cmim w=12.86u l=12.86u m=1
 xmrs_in SP INT_RST SN VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1
 xmrs_on OUTP INT_RST OUTN VSS sg13_lv_nmos w=4u l=0.5u ng=1 m=1
 xmrs_op OUTP INT_RSTB OUTN VDD sg13_lv_pmos w=8u l=0.5u ng=2 m=1
+* The second stage runs open loop in reset and drives its offset and the trim current
+* into the output short. A bootstrapped short (0.2 kohm cold) holds the charge left on
+* Ci1 under 0.3 mV, where the plain pair above is near threshold at mid-supply.
+xrs_boot VDD VSS INT_RST INT_RSTB OUTP OUTN resetswitch
 * The first-stage outputs are shorted too, so a large offset or trim current cannot
 * saturate the OTA in reset and set each Ci to a wrong common-mode charge.
 xmrs_tr TRP INT_RST TRN VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1

@@ -70,6 +70,8 @@ xci_n4 SN OUTN cap_cmim w=8.11u l=8.11u m=1
 xmrs_in SP INT_RST SN VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 xmrs_on OUTP INT_RST OUTN VSS sg13_lv_nmos w=2u l=0.5u ng=1 m=1
 xmrs_op OUTP INT_RSTB OUTN VDD sg13_lv_pmos w=4u l=0.5u ng=1 m=1
+* Bootstrapped output short, as in integrator 1, since ota2's offset flows through it.
+xrs_boot VDD VSS INT_RST INT_RSTB OUTP OUTN resetswitch
 * The first-stage outputs are shorted too, so a large offset or trim current cannot
 * saturate the OTA in reset and set each Ci to a wrong common-mode charge.
 xmrs_tr TRP INT_RST TRN VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
