@@ -10,7 +10,7 @@ build/cal_cosim.vvp: rtl/cal_ctrl.sv rtl/cal_cosim.sv
 test-rtl:
 	tclsh tests/cal_ctrl_tb.tcl
 
-TCL_TESTS := density values loopgain offset power linearity calibration sndr model model_params flow search_yield
+TCL_TESTS := density values loopgain offset power linearity calibration sndr model model_params flow search_yield results_table
 
 test-tcl:
 	@status=0; for name in $(TCL_TESTS); do tclsh tests/$$name.test || status=1; done; exit $$status

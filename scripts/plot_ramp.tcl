@@ -1,13 +1,24 @@
 #!/usr/bin/env tclsh
-# Usage: tclsh scripts/plot_ramp.tcl DENSITY_FILE PNG_FILE ?DELAY?
-# DENSITY_FILE is the -write output of density.tcl (cycle, u, density per line).
+# Usage: tclsh scripts/plot_ramp.tcl ?-run TEXT? DENSITY_FILE PNG_FILE ?DELAY?
+# DENSITY_FILE is the -write output of density.tcl (cycle, u, density per line). The
+# title names the run (TEXT, or the folder of DENSITY_FILE) and the commit.
 
+set run ""
+if {[lindex $argv 0] eq "-run"} {
+  set run [lindex $argv 1]
+  set argv [lrange $argv 2 end]
+}
 if {[llength $argv] < 2 || [llength $argv] > 3} {
-  puts stderr "usage: plot_ramp.tcl DENSITY_FILE PNG_FILE ?DELAY?"
+  puts stderr "usage: plot_ramp.tcl ?-run TEXT? DENSITY_FILE PNG_FILE ?DELAY?"
   exit 2
 }
 lassign $argv density_file png_file delay
 if {$delay eq ""} { set delay 33 }
+if {$run eq ""} { set run "the run in [file dirname $density_file]" }
+if {[catch {exec git -C [file dirname [info script]] describe --always --dirty} commit]} {
+  puts stderr "plot_ramp: cannot name the commit: $commit"
+  exit 1
+}
 
 # READ
 if {![file readable $density_file]} {
@@ -46,9 +57,11 @@ if {$points == 0} {
 }
 
 # PLOT
-set script [string map [list @PNG@ $png_file @DATA@ $data] {
-set terminal pngcairo size 640,420 font ",10"
+set title [string map {\" '} "Ramp density, $run, at $commit"]
+set script [string map [list @PNG@ $png_file @DATA@ $data @TITLE@ $title] {
+set terminal pngcairo size 640,440 font ",10"
 set output "@PNG@"
+set title "@TITLE@" font ",9" noenhanced
 set xlabel "input (fraction of full scale)"
 set ylabel "bitstream density (sinc^2, 2 x 32 cycles)"
 set y2label "error (% of full scale)"

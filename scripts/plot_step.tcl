@@ -1,9 +1,15 @@
 #!/usr/bin/env tclsh
-# Usage: tclsh scripts/plot_step.tcl STEP_FILE PNG_FILE FROM_NS TO_NS
-# STEP_FILE is the wrdata output of int1_step (time, vout, sp, sn per line, one header line).
+# Usage: tclsh scripts/plot_step.tcl ?-run TEXT? STEP_FILE PNG_FILE FROM_NS TO_NS
+# STEP_FILE is the wrdata output of int1_step (time, vout, sp, sn per line, one header
+# line). The title names the run (TEXT, or the folder of STEP_FILE) and the commit.
 
+set run ""
+if {[lindex $argv 0] eq "-run"} {
+  set run [lindex $argv 1]
+  set argv [lrange $argv 2 end]
+}
 if {[llength $argv] != 4} {
-  puts stderr "usage: plot_step.tcl STEP_FILE PNG_FILE FROM_NS TO_NS"
+  puts stderr "usage: plot_step.tcl ?-run TEXT? STEP_FILE PNG_FILE FROM_NS TO_NS"
   exit 2
 }
 lassign $argv step_file png_file from_ns to_ns
@@ -12,6 +18,11 @@ foreach value [list $from_ns $to_ns] {
     puts stderr "plot_step: '$value' is not a time in ns"
     exit 2
   }
+}
+if {$run eq ""} { set run "the run in [file dirname $step_file]" }
+if {[catch {exec git -C [file dirname [info script]] describe --always --dirty} commit]} {
+  puts stderr "plot_step: cannot name the commit: $commit"
+  exit 1
 }
 
 # READ
@@ -48,9 +59,11 @@ if {$points < 10} {
 }
 
 # PLOT
-set script [string map [list @PNG@ $png_file @DATA@ $data] {
-set terminal pngcairo size 640,420 font ",10"
+set title [string map {\" '} "Integrator-1 step, $run, at $commit"]
+set script [string map [list @PNG@ $png_file @DATA@ $data @TITLE@ $title] {
+set terminal pngcairo size 640,440 font ",10"
 set output "@PNG@"
+set title "@TITLE@" font ",9" noenhanced
 set xlabel "time from the window start (ns)"
 set ylabel "integrator-1 output, differential (V)"
 set y2label "summing nodes (V)"

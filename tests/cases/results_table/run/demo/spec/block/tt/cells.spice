@@ -1,0 +1,3 @@
+* The cells of bench block
+.subckt comparator VDD VSS INP INN
+.ends

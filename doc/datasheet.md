@@ -53,6 +53,47 @@ above VSS when a full-scale step opens phase 2.
 | DOUT | digital out | 50 fF load | Bitstream, 1 for a positive input, valid 50 ns after the rising edge of phase 1 |
 | CAL_DONE | digital out | 50 fF load | High once the trim code is final |
 
+The `hebdel` subcircuit takes its pins in this order:
+
+| Position | Pins |
+|---|---|
+| 1, 2 | VDD, VSS |
+| 3, 4 | INP, INN |
+| 5, 6, 7 | VREFP, VREFN, VCM |
+| 8 | IBIAS |
+| 9 | CLK |
+| 10, 11, 12 | RST_N, LOAD, MEAS |
+| 13 to 17 | TRIM_IN4, TRIM_IN3, TRIM_IN2, TRIM_IN1, TRIM_IN0 |
+| 18, 19 | DOUT, CAL_DONE |
+
+The benches instantiate it as
+`xdut vdd 0 inp inn vrefp vrefn vcm ibias clk rst_n load meas trim_in4 trim_in3 trim_in2 trim_in1 trim_in0 dout cal_done hebdel`.
+
+## Host connections
+
+VREFP, VREFN and VCM must come from low-impedance sources. Every bench drives each of them
+through 100 ohm from an ideal level that follows VDD, with 1 pF of pad and package capacitance
+on the pin, and no higher source impedance has been simulated. The inputs are driven through
+1 kohm per side, IBIAS from an ideal 5 uA source with 10 Mohm across it, and CLK and the control
+pins through 100 ohm with 1 ns edges. VCMX, the common mode of the summing nodes, is an internal
+divider of VDD and draws nothing from these pins.
+
+Each pin charges the capacitors below once a cycle. The charges are for nominal capacitors
+(the wcs corner adds 10%), a reference of VCM +- 0.4 V and inputs within VCM +- 0.4 V.
+
+| Pin | Switched capacitance | Phase | Charge per cycle |
+|---|---|---|---|
+| VREFP | Cs1 of the side that DOUT selects (0.75 pF), its left-plate wiring and junctions (about 0.08 pF), and Cd2 of one side (0.10 pF) | 2 | 0 to 0.60 pC into Cs1 (0.30 pC for an input at VCM), up to 0.06 pC into the left-plate parasitics and 0.04 pC into Cd2 |
+| VREFN | The same capacitors of the other side | 2 | The same, of the opposite sign |
+| VCM | The two 50 fF refresh capacitors of each OTA's CMFB, 0.2 pF in all | 2 | The two capacitors of an OTA take equal and opposite charges, so only 0.1 pF times the output common-mode error is left, under 1 fC |
+| INP, INN | Cs1 of its side with its left-plate parasitics, through the bootstrapped switch | 1 | Up to 0.66 pC (about 0.33 pC at mid-scale) |
+
+Each reference thus supplies about 0.37 pC a cycle (0.95 uA at 2.56 MHz) for an input at VCM
+and never more than 0.70 pC a cycle (1.8 uA). During the search (CAL high) both left plates of
+integrator 1 stay on VREFN, so only Cd2 draws charge from the references. The left-plate
+wiring is the extracted wiring of integrator 1 (72 to 78 fF, from the speed bench run at
+ss_cold at 763ab87-dirty, outside CI).
+
 ## Hierarchy
 
 | Cell | File | View |
@@ -83,11 +124,65 @@ which INT_RST is high.
 CAL_DONE rises 94 cycles after RST_N rises when the controller searches, within the
 96-cycle limit of the specification, and 4 cycles after it with LOAD.
 
+## Power-up
+
+Every capacitor starts at 0 V when the supply ramps. While RST_N is low the controller holds
+INT_RST, so both integrators stay in reset with their summing nodes on VCMX and their outputs
+shorted. RST_N must rise at least 5 us after VDD reaches its final level, so that the bias
+mirrors, VCMX and the reset state of both OTAs have settled before the first trial of the
+search. The calibration bench, the only one that runs the search on transistors, ramps the
+supply over 2 us and raises RST_N at cycle 18.25, 5.1 us after the ramp. dc_steps leaves 5.0 us
+after a 1 us ramp. The benches that start with LOAD (ramp, power, model_agreement) raise RST_N
+2.2 us after a 1 us ramp. ramp and power take no figure before cycle 16, and model_agreement
+compares from the fifth cycle after the integrators leave reset.
+
+The 5 us rest on one run at ss_cold with the extracted integrator 1, a 2 us ramp and RST_N held
+low (the speed deck run for 45 cycles with ngspice at 763ab87-dirty, outside CI), each node read
+at the same point of every cycle:
+
+| Node | Within 1 mV of its final level after the ramp ends |
+|---|---|
+| Bias mirror outputs (IB1, IB2, IBT, IBE) | 0.8 us |
+| Output common mode of ota1 and ota2 in reset | 3.5 us |
+| VCMX (final 0.2285 V, with 11 mV of ripple within a cycle) | 4.7 us |
+
+VCMX is the slowest and leaves about 0.3 us of margin at ss_cold. tt and ff_hot were not run,
+and no shorter wait has been tried with the search.
+
+## Offset calibration
+
+Each trial of the search resets both integrators for one cycle, integrates the shorted input
+for 16 cycles and reads the sign of integrator 2 through the comparator. Integrator 2 then
+holds the trial gain times the offset seen at that code, plus terms that do not depend on the
+offset. The decision point moves by each of those terms divided by the trial gain, and the
+chosen code is the nearest one while the sum stays under half a trim step less the distance
+of the offset from the code boundary.
+
+| Term | Size | Shift of the decision, input-referred | Source |
+|---|---|---|---|
+| Trial gain (integrator 2 at the decision per mV of offset seen) | 24.1 per mV | | calibration, samples 1 and 2 at ss_cold, extracted, circuits of 763ab87 (review: 24 to 29 per mV) |
+| Integrator 1 reset state, weight 0.23 to 0.28 | at most 0.23 mV | at most 0.07 mV | reset_state, 10 samples at ss_cold, extracted |
+| Integrator 2 reset state, weight 1/24.1 | at most 0.20 mV | under 0.01 mV | reset_state, 10 samples at ss_cold, extracted |
+| ota2 offset, integrated through Cs2 in every cycle | | up to 0.43 mV | review of the drawn integrator, three samples at ss_cold |
+| Comparator offset and what is left of integrator 2 in the fit | 1.32 mV rms at integrator 2 | about 0.05 mV | calibration, samples 1 and 2 at ss_cold |
+| Half a trim step | | 0.7 mV | trim_range at ss_cold |
+
+Before the reset was mended, integrator 1 read -4.3 to +9.3 mV a quarter cycle after each
+release in samples 1 and 2, which moved the decision by up to 2.2 mV in the early trials and
+by up to 1.0 mV in the trials that set the code. Sample 2 chose code 15 where 16 was nearest. Both integrators now short their outputs in reset
+through a bootstrapped switch (resetswitch, 0.2 kohm at ss_cold). The trial tables of every
+sample are in the calibration codes record (`make calibration-codes`).
+
 ## Results
 
 Every figure below comes from the sign-off run that `.ci/run` made on a clean clone of
 commit c3beb51 (`signoff run` on signoff/integrator1.toml and signoff/hebdel.toml, 65
-minutes of wall time on 8 cores), unless its line names another run. "Extracted" means the
+minutes of wall time on 8 cores), unless its line names another run. In that run integrator1
+gave SIGNOFF PASS and hebdel gave SIGNOFF FAIL, on residual_offset (not yet on the pending
+list) and on the planted logic fault, whose bench signoff read as a crashed command. Both were
+mended in 064a55a without a change to the design files, and the CI run of 064a55a (69 minutes)
+gave SIGNOFF PASS for integrator1 and SIGNOFF OPEN for hebdel, with residual_offset the only
+open row. The whole IP is therefore not signed off. "Extracted" means the
 extracted layout of integrator 1 (ota1, its CMFB, the bootstrapped switches, the switches and
 the capacitor arrays) with every other block as its schematic, "schematic" a block alone on
 its schematic, "model" the real-number model with its parameters from block simulations at the
@@ -108,7 +203,7 @@ bcs passives). The worst is taken over the corners or samples listed.
 | First OTA CMFB margin | at least 45 deg | 67.5 deg | ff_hot | extracted | ota1_cm_loop | met |
 | Residual offset after calibration, 10 mismatch samples | at most 2 mV | 2.17 mV | ss_cold sample 7 | extracted | calibration | missed |
 | Offset before trim, 10 mismatch samples | reported | 0.09 to 0.71 mV (-0.37 to +0.71 signed) | ss_cold | extracted | calibration | reported |
-| Power of the whole modulator | at most 0.70 mW | 0.185 mW | tt | extracted | power | met |
+| Power of the whole modulator | at most 0.70 mW | 0.185 mW on transistors, 0.191 mW with the controller's 6.4 uW from the flow | tt | extracted, and flow for the controller | power | met |
 | Ramp tracking, density against a slow ramp | at most 2% | 0.49% | tt | extracted | ramp | met |
 | DC density error at +0.5 and -0.5 FS | at most 2% | 0.59% | tt | extracted | dc_steps | met |
 | Trim range, smaller direction | at least 20 mV | 22.7 mV (32.3 greatest) | ss_cold | extracted | trim_range | met |
@@ -122,7 +217,7 @@ PASS in the same run), which also holds zero DRC errors and an LVS match for ota
 bootswitch and integrator1, and catches the planted layout fault (CMFB gate open). Whole-IP
 benches run every other block as its schematic, with integrator 1 extracted. The residual
 offset is set by the search, which chose a code next to the nearest in 4 of the 10 samples
-(doc/calibration_codes.md), and stays in `signoff/pending`.
+(the calibration codes record of `make calibration-codes`), and stays in `signoff/pending`.
 
 ### Project rows
 
@@ -138,7 +233,7 @@ offset is set by the search, which chose a code next to the nearest in 4 of the 
 | Comparator decisions right, decision time at 1 mV | 1, at most 50 ns | 1, 15.3 ns | ff_hot | schematic |
 | Non-overlap gaps, delayed-phase lags | 2 to 8 ns, 1 to 4 ns | 3.00 to 4.46 ns, 1.83 to 2.62 ns | every corner | schematic |
 | Delayed-phase gap, phase-1d width | at least 0.5 ns, 180 ns | 1.17 ns, 192.9 ns | ff_hot, ss_cold | schematic |
-| Bootstrapped gate over IN or OUT | at most 1.32 V | 1.15 V | ff_hot | schematic |
+| Bootstrapped gate over IN or OUT | at most 1.32 V | 1.15 V | ff_hot | extracted |
 | Trim DAC step error, half step | at most 0.5 LSB, 0.9 to 1.1 Iu | 0.018 LSB, 1.002 Iu | ss_cold | schematic |
 
 Three circuit and layout faults and one logic fault are planted as patches that the sign-off
@@ -239,19 +334,23 @@ integrator1, 858 fF of it in ota1, and 68 fF in a bootswitch.
 
 ## Plots
 
+The titles of the three plots below name the run and the commit that made them.
+
 ![Bitstream density against a slow input ramp, extracted integrator 1, tt](ramp_tt.png)
 
-The ramp density comes from the ramp bench at tt of the CI run above (`make ramp` makes the
-same run and plot), with the density at each cycle set against the input 33 cycles earlier
-(31 for the filter, 2 for the loop).
+The ramp density comes from the ramp bench at tt (`make ramp` makes the run and the plot),
+with the density at each cycle set against the input 33 cycles earlier (31 for the filter, 2
+for the loop).
 
 ![Full-scale step of integrator 1, extracted, tt](int1_step_tt.png)
 
 The step is the full-scale step of int1_step at tt from the state extreme, on the extracted
-integrator 1, from the CI run above (`make step-plot` makes the same run and plot). Phase 2 opens about 28 ns into the window. The summing nodes
-(right axis) stay above 0 V while ota1 slews.
+integrator 1 (`make step-plot` makes the run and the plot). Phase 2 opens about 28 ns into the
+window. The summing nodes (right axis) stay above 0 V while ota1 slews.
 
 ![Integrator 1 layout](integrator1_layout.png)
+
+The layout picture is drawn by `make layout-png` from the cells that `make layout` writes.
 
 ## Open items
 
