@@ -7,7 +7,7 @@ source [file join [file dirname [info script]] provenance.tcl]
 
 namespace eval model_params {
   variable root [file normalize [file join [file dirname [info script]] ..]]
-  variable library_cells {ota2 comparator clockgen trimdac bootswitch}
+  variable library_cells {ota2 comparator clockgen trimdac bootswitch resetswitch}
   variable swing_fall_db 20.0
 }
 
