@@ -220,3 +220,24 @@ integrator 1 that the datasheet quotes.
      - ota1_loop and ota1_cm_loop instantiate integrator1 with its phases held and break the
        loops at GP/GN and CMC/CMG, so the same decks run on the extracted cell.
      - ota1_loop and ota1_cm_loop in both configurations
+   * - DM-1
+     - Integrator 1 left reset with 4 to 6 mV on Ci1, because the second stage drove its
+       offset into a weak output short, and integrator 2 summed it in every trial.
+     - missed residual_offset (2.17 mV)
+     - Both integrators short their outputs through a bootstrapped resetswitch (0.2 kohm
+       at ss_cold). Reset states 18 to 233 uV (integrator 1) and 60 to 200 uV (integrator 2)
+       in ten samples at ss_cold, extracted.
+     - reset_state rows; residual_offset met at 1.26 mV worst in the CI run of 8c8ddd5
+   * - DM-7
+     - The model never limited an integrator's output, so its overload figures were those
+       of an ideal loop.
+     - wrong overload figures
+     - Each integrator holds at its OTA's swing, measured by the block simulations at the
+       run's corner; the level sweep was rerun (overload at -1 dBFS, 49.1 dB at 0 dBFS).
+     - model tests (clamp case), sndr_model, make sndr-levels
+   * - DM-8
+     - The documents did not say whether the whole IP signs off.
+     - misleading
+     - Records and plots name their run and commit, the review and the datasheet follow
+       the runs. The README does not yet open with the results table and verdict lines.
+     - open: README and the int1_step crossings (crossings_int1_step in the open items)
