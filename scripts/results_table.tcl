@@ -1,5 +1,7 @@
 #!/usr/bin/env tclsh
 
+package require json
+package require csv
 source [file join [file dirname [info script]] values.tcl]
 
 namespace eval results {
@@ -17,43 +19,47 @@ namespace eval results {
 # Only the forms that the configurations use: tables, arrays of tables, and
 # key = value with strings, numbers, booleans, arrays and inline tables. An array or
 # inline table may run over several lines. Anything else is refused.
-proc results::strip_comment {line} {
-  set quoted 0
-  set escaped 0
-  set index 0
-  foreach char [split $line ""] {
-    if {$escaped} {
-      set escaped 0
-    } elseif {$quoted && $char eq "\\"} {
-      set escaped 1
-    } elseif {$char eq "\""} {
-      set quoted [expr {!$quoted}]
-    } elseif {!$quoted && $char eq "#"} {
-      return [string range $line 0 [expr {$index - 1}]]
-    }
-    incr index
-  }
-  return $line
-}
 
-proc results::depth {text} {
-  set depth 0
+# The text with every character inside a string replaced by a space, and whether a
+# string is left open at its end
+proc results::unquoted {text} {
+  set masked ""
   set quoted 0
   set escaped 0
   foreach char [split $text ""] {
     if {$escaped} {
       set escaped 0
+      append masked " "
     } elseif {$quoted && $char eq "\\"} {
       set escaped 1
+      append masked " "
     } elseif {$char eq "\""} {
       set quoted [expr {!$quoted}]
-    } elseif {!$quoted && $char in {[ \{}} {
+      append masked " "
+    } else {
+      append masked [expr {$quoted ? " " : $char}]
+    }
+  }
+  list $masked $quoted
+}
+
+proc results::strip_comment {line} {
+  set index [string first # [lindex [unquoted $line] 0]]
+  if {$index < 0} { return $line }
+  string range $line 0 [expr {$index - 1}]
+}
+
+proc results::depth {text} {
+  lassign [unquoted $text] masked quoted
+  if {$quoted} { return -1 }
+  set depth 0
+  foreach char [split $masked ""] {
+    if {$char in {[ \{}} {
       incr depth
-    } elseif {!$quoted && $char in {] \}}} {
+    } elseif {$char in {] \}}} {
       incr depth -1
     }
   }
-  if {$quoted} { return -1 }
   return $depth
 }
 
@@ -197,35 +203,6 @@ proc results::read_table {file_name} {
   return $found
 }
 
-proc results::csv_fields {line} {
-  set fields {}
-  set field ""
-  set quoted 0
-  set length [string length $line]
-  for {set index 0} {$index < $length} {incr index} {
-    set char [string index $line $index]
-    if {$quoted} {
-      if {$char eq "\"" && [string index $line [expr {$index + 1}]] eq "\""} {
-        append field \"
-        incr index
-      } elseif {$char eq "\""} {
-        set quoted 0
-      } else {
-        append field $char
-      }
-    } elseif {$char eq "\""} {
-      set quoted 1
-    } elseif {$char eq ","} {
-      lappend fields $field
-      set field ""
-    } else {
-      append field $char
-    }
-  }
-  if {$quoted} { error "unterminated quote" }
-  lappend fields $field
-}
-
 # Every value of every row as {where value netlist}
 proc results::read_values {file_name} {
   set lines [split [string trim [values::read_text $file_name]] \n]
@@ -237,7 +214,7 @@ proc results::read_values {file_name} {
   foreach line [lrange $lines 1 end] {
     incr number
     set line [string trimright $line \r]
-    if {[catch {csv_fields $line} fields] || [llength $fields] != 5} {
+    if {[catch {csv::split $line} fields] || [llength $fields] != 5} {
       error "$file_name line $number: cannot read '$line'"
     }
     lassign $fields row where value unit netlist
@@ -248,69 +225,13 @@ proc results::read_values {file_name} {
 }
 
 # JSON
-# Objects become dicts and arrays lists, as report.json needs no more.
-proc results::json_skip {text index} {
-  while {[string is space -strict [string index $text $index]]} { incr index }
-  return $index
-}
-
-proc results::json_value {text index} {
-  set index [json_skip $text $index]
-  set char [string index $text $index]
-  switch -- $char {
-    "\{" {
-      set found [dict create]
-      set index [json_skip $text [incr index]]
-      if {[string index $text $index] eq "\}"} { return [list $found [incr index]] }
-      while 1 {
-        lassign [json_value $text $index] key index
-        set index [json_skip $text $index]
-        if {[string index $text $index] ne ":"} { error "no colon at character $index" }
-        lassign [json_value $text [incr index]] item index
-        dict set found $key $item
-        set index [json_skip $text $index]
-        set char [string index $text $index]
-        incr index
-        if {$char eq "\}"} { return [list $found $index] }
-        if {$char ne ","} { error "no comma at character [expr {$index - 1}]" }
-      }
-    }
-    "\[" {
-      set found {}
-      set index [json_skip $text [incr index]]
-      if {[string index $text $index] eq "\]"} { return [list $found [incr index]] }
-      while 1 {
-        lassign [json_value $text $index] item index
-        lappend found $item
-        set index [json_skip $text $index]
-        set char [string index $text $index]
-        incr index
-        if {$char eq "\]"} { return [list $found $index] }
-        if {$char ne ","} { error "no comma at character [expr {$index - 1}]" }
-      }
-    }
-    "\"" {
-      if {![regexp -start $index {\A"((?:[^"\\]|\\.)*)"} $text whole body]} {
-        error "unterminated string at character $index"
-      }
-      set body [subst -nocommands -novariables [string map {\\/ /} $body]]
-      return [list $body [expr {$index + [string length $whole]}]]
-    }
-    default {
-      if {[regexp -start $index {\A(true|false|null|-?\d+(?:\.\d+)?(?:[eE][-+]?\d+)?)} $text word]} {
-        return [list $word [expr {$index + [string length $word]}]]
-      }
-      error "cannot read a value at character $index"
-    }
-  }
+proc results::json_dict {text} {
+  json::json2dict $text
 }
 
 proc results::read_report {file_name} {
   set text [values::read_text $file_name]
-  if {[catch {
-    lassign [json_value $text 0] report index
-    if {[json_skip $text $index] != [string length $text]} { error "text after the value" }
-  } message]} { error "$file_name is not JSON: $message" }
+  if {[catch {json_dict $text} report]} { error "$file_name is not JSON: $report" }
   foreach key {name verdict checks} {
     if {![dict exists $report $key]} { error "$file_name has no $key" }
   }

@@ -106,7 +106,7 @@ test status-2 {a stretch row from its note} -body {
 } -result {{measured (stretch)} {missed (stretch)}}
 
 test json-1 {nested objects, arrays, escapes and numbers} -body {
-  lassign [results::json_value {{"a": [1, -2.5e-3, true, null], "b": {"c": "x \"y\" \\ \/ \u00b5"}, "d": []}} 0] found
+  set found [results::json_dict {{"a": [1, -2.5e-3, true, null], "b": {"c": "x \"y\" \\ \/ \u00b5"}, "d": []}}]
   list [dict get $found a] [dict get $found b c] [dict get $found d]
 } -result [list {1 -2.5e-3 true null} "x \"y\" \\ / \u00b5" {}]
 
