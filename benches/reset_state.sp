@@ -55,9 +55,7 @@ set numdgt=9
 let tcyc = 390.625e-9
 let n_rst = 8
 let t_rel0 = (n_rst + 0.5)*tcyc + 5e-9
-let t_read1 = t_rel0 + 17*tcyc + tcyc/4
-let t_read2 = t_rel0 + 34*tcyc + tcyc/4
-let t_stop = t_read2 + 10e-9
+let t_stop = t_rel0 + 34*tcyc + 10e-9
 save v(xcore.out1p) v(xcore.out1n) v(xcore.xint1.sp) v(xcore.xint1.sn)
 + v(xcore.out2p) v(xcore.out2n) v(xcore.xint2.sp) v(xcore.xint2.sn) v(xcore.int_rst_buf)
 tran 1e-9 $&t_stop
@@ -79,20 +77,27 @@ meas tran int2_trial_b find out2_diff at=$&t_b
 * Read 2 ns before the buffered INT_RST falls, while both shorts still hold. After the
 * release the summing nodes move to the OTA's offset and draw charge from Ci in proportion,
 * which scales the trial gain but does not move the decision point.
+meas tran t_fall0 when v(xcore.int_rst_buf)=0.5 fall=1
 meas tran t_fall1 when v(xcore.int_rst_buf)=0.5 fall=2
 meas tran t_fall2 when v(xcore.int_rst_buf)=0.5 fall=3
+let t_end0 = t_fall0 - 2e-9
 let t_end1 = t_fall1 - 2e-9
 let t_end2 = t_fall2 - 2e-9
 meas tran ci1_a find ci1_diff at=$&t_end1
 meas tran ci2_a find ci2_diff at=$&t_end1
 meas tran ci1_b find ci1_diff at=$&t_end2
 meas tran ci2_b find ci2_diff at=$&t_end2
-meas tran ci1_a_released find ci1_diff at=$&t_read1
-meas tran ci1_b_released find ci1_diff at=$&t_read2
 let int1_reset_a_uv = 1e6*ci1_a
 let int1_reset_b_uv = 1e6*ci1_b
 let int2_reset_a_uv = 1e6*ci2_a
 let int2_reset_b_uv = 1e6*ci2_b
+* The power-up reset, which the first trial of a search follows. INT_RST is high from
+* the supply ramp on, so the boost capacitors of the reset shorts have never charged.
+meas tran ci1_up find ci1_diff at=$&t_end0
+meas tran ci2_up find ci2_diff at=$&t_end0
+let int1_powerup_state_uv = abs(1e6*ci1_up)
+let int2_powerup_state_uv = abs(1e6*ci2_up)
+print int1_powerup_state_uv int2_powerup_state_uv
 let int1_reset_state_uv = max(abs(int1_reset_a_uv), abs(int1_reset_b_uv))
 let int2_reset_state_uv = max(abs(int2_reset_a_uv), abs(int2_reset_b_uv))
 print int1_reset_a_uv int1_reset_b_uv int2_reset_a_uv int2_reset_b_uv

@@ -125,6 +125,7 @@ In reset the summing nodes and the first-stage outputs (TRP, TRN) of each OTA ar
 - First reading: the bench read the charge a quarter cycle after the release, as the calibration bench reads its start. It gave 6 to 9 mV at every corner even with a strong short, because after the release the summing nodes move to the OTA's offset at that code and draw charge from Ci in proportion. That part scales the trial gain and does not move the decision point, so the bench now reads at the end of the reset, 2 ns before INT_RST falls, and runs the reset itself at zero trim.
 - Attempt 1: a second copy of the input bootswitch (0.74 kohm at ss_cold) across each pair of outputs. At the end of the reset, integrator 1 read 63 to 779 uV and integrator 2 58 to 1,129 uV in the ten samples at ss_cold, where the plain pair alone gave 17.6 and 1.75 mV without mismatch after a reset at code 31. Missed.
 - Attempt 2: resetswitch, the same bootstrapped circuit with an 8/0.13 um main device in four fingers (0.2 kohm at ss_cold, the gate boosted to 1.46 V from 1.08 V). Integrator 1 reads 18 to 233 uV and integrator 2 60 to 200 uV in the ten samples at ss_cold, 12 and 1 uV at tt, 78 and 2 uV at ff_hot (signoff sim of reset_state on the extracted integrator 1). Met. A 16/0.13 um device with a 0.49 pF boost capacitor gave 82 ohm in a separate switch deck, for a later margin if the search needs it.
+- The power-up reset was not covered by either attempt. INT_RST is high from the supply ramp until the first trial, so the boost capacitor of resetswitch never charges and the plain pair alone makes that reset. The CI run of 8c8ddd5 met residual_offset (1.26 mV worst) but 4 of 10 samples chose a code next to the nearest, each after a wrong first trial, and integrator 1 read up to 3.1 mV a quarter cycle after the power-up release. reset_state now also reads the end of the power-up reset: 0.23 to 3.1 mV (integrator 1) and 1.3 to 3.6 mV (integrator 2) in the ten samples at ss_cold, so those two rows stay open.
 
 ## Mirrored switches moved the right-plate coupling
 To mirror the switch row of integrator 1, drain and source of the INN-side switches were exchanged. Their right-plate drops then ran beside gate drops that sat right of the device centre, and RPN took 1.0 fF from GVC and 1.05 fF from GVG against 0.28 and 0.21 fF on RPP. The switches keep their terminal order, and the gate drop of a single finger now sits over its contact in the centre, which gives 0.21 to 0.28 fF on both plates. The mirrored CMFB switches of ota1 (nf = 1) stay, since their gate drops are centred too.
