@@ -23,7 +23,8 @@ prints.
 The project needs these tools on PATH: `signoff` (the sign-off command of this project's
 machine), ngspice 45 with the OSDI models of the PDK, xschem, Magic, Netgen, KLayout (with
 its Python module in `$PYTHON_EXE` for the layout picture), Icarus Verilog, OpenROAD and
-Yosys with the OpenROAD flow scripts in `$FLOW_HOME`, tclsh with tcltest, make and gnuplot.
+Yosys with the OpenROAD flow scripts in `$FLOW_HOME`, tclsh with tcltest and tcllib (json, csv),
+make and gnuplot.
 The PDK is IHP SG13G2 under `$PDK_ROOT`. `signoff run` prints its verdict in its last line,
 and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the
 pending list.
@@ -49,7 +50,9 @@ tests, the layout and `signoff run` on both configurations in `signoff/`.
 | `make model-params-tt`, `make sndr-levels`, `make spectrum` | Model parameters at tt, SNDR against input level (doc/sndr_levels.md) and the -6 dBFS spectrum |
 | `make step-plot` | The extracted integrator-1 step at tt (doc/int1_step_tt.png) |
 | `make sweep` | The first-OTA settling sweep (doc/ota1_sweep.md) |
-| `make crossings`, `make calibration-codes` | The corner crossings (doc/crossings.md) and the chosen trim codes of the last sign-off (doc/calibration_codes.md) |
+| `make crossings`, `make calibration-codes` | The corner crossings (doc/crossings.md), and the chosen trim codes and every trial of the search, from the last sign-off or the spec folder in CAL_RUN (doc/calibration_codes.md) |
+| `make model-params-ss`, `make search-yield` | Model parameters at ss_cold, and the offset search on the model over 1000 draws (doc/search_yield.md) |
+| `make results-table` | The rows and verdicts of the last sign-off of both configurations as a table (build/results_table.md) |
 
 ## Simulation time
 
@@ -79,9 +82,9 @@ run was 1.6 to 1.8 times slower than the same run here.
 
 | Folder | Contents |
 |---|---|
-| xschem/ | Leaf cells and their symbols: ota1, ota2, comparator, clockgen, trimdac, bootswitch |
+| xschem/ | Leaf cells and their symbols: ota1, ota2, comparator, clockgen, trimdac, bootswitch, resetswitch |
 | spice/ | integrator1 (exactly as drawn), stage1 (its gating and slow-edge drivers), integrator2, hebdel_core (with hebdel_bias), hebdel top level, cal_cosim |
-| layout/ | Magic Tcl for ota1, bootswitch and integrator1 |
+| layout/ | Magic Tcl for ota1, bootswitch, resetswitch and integrator1 |
 | rtl/ | cal_ctrl and its co-simulation wrapper |
 | model/ | Real-number model of the loop: modulator, int_step and the model testbench |
 | flow/ | ORFS configuration, constraints and run script of the controller |

@@ -272,7 +272,9 @@ a dB either way.
 The thermal noise is an estimate from `.noise`, because ngspice has no periodic noise analysis
 and its devices are silent in transient. ota1 and the phase-2 switches are analysed with the
 phases held, and the kT/C of Cs1 comes from a `.noise` of the sampling network. The sum is added
-to integrator 1's input once per cycle as random samples drawn from the run's seed. ota1's
+to integrator 1's input once per cycle as random samples drawn from the run's seed. The
+phase-2 part (270 uV of the 285 uV at tt) is ota1's output noise divided by its gain over the
+whole band, which bounds the noise charge that phase 2 leaves on Cs1 from above. ota1's
 flicker noise in the band is printed separately and added, as white noise of the same in-band
 power, for a second SNDR figure that gates nothing.
 
@@ -280,8 +282,11 @@ power, for a second SNDR figure that gates nothing.
 
 SNDR against input level from the model at tt (`make sndr-levels`, doc/sndr_levels.md, with
 the parameters of the sndr_model bench at tt on the extracted integrator 1) peaks at 80.3 dB at
--5 and -3 dBFS. The loop overloads at -1 dBFS, where SNDR falls to 73.1 dB, and reads 46.8 dB
-at 0 dBFS. The dashed line has a slope of one. With no input the strongest in-band bin sits
+-3 dBFS. Each integrator is held at its OTA's differential output swing, the output at which
+the DC gain of its phase-2 integrator has fallen 20 dB below its peak (1.03 V for ota1 and
+1.00 V for ota2 at tt, 0.94 and 0.91 V at ss_cold). The loop overloads at -1 dBFS, where SNDR
+falls to 73.1 dB and integrator 2 peaks at 0.82 V, below its swing. At 0 dBFS integrator 2
+sits at its swing in 9,756 of 65,536 cycles and SNDR reads 49.1 dB. The dashed line has a slope of one. With no input the strongest in-band bin sits
 7 dB above the mean in-band bin, and a DC input of 1/256 of full scale puts a tone at fs times
 the bitstream mean (10 kHz, the band edge) 20 dB above the mean bin, at -87 dBFS.
 
