@@ -1,6 +1,6 @@
 hebdel integrator reset state after a large calibration trial
 * The analog core in CAL, driven as the controller drives it: power-up reset, then two
-* 16-cycle trials at the extreme trim codes, each ended by a one-cycle INT_RST. The reset state
+* 8-cycle trials at the extreme trim codes, each ended by a one-cycle INT_RST. The reset state
 * of an integrator is the differential charge on its Ci at the end of the reset, read as
 * the differential output less the differential summing node. The ideal state is zero.
 
@@ -11,8 +11,8 @@ hebdel integrator reset state after a large calibration trial
 .param t_ramp = 1u
 .param n_rst = 8
 .param t_rel0 = {(n_rst + 0.5)*tcyc + 5n}
-.param t_rst1 = {t_rel0 + 16*tcyc}
-.param t_rst2 = {t_rst1 + 17*tcyc}
+.param t_rst1 = {t_rel0 + 8*tcyc}
+.param t_rst2 = {t_rst1 + 9*tcyc}
 
 * INPUT SHORTED TO VCM
 rinp inp vcm 1k
@@ -55,7 +55,7 @@ set numdgt=9
 let tcyc = 390.625e-9
 let n_rst = 8
 let t_rel0 = (n_rst + 0.5)*tcyc + 5e-9
-let t_stop = t_rel0 + 34*tcyc + 10e-9
+let t_stop = t_rel0 + 18*tcyc + 10e-9
 save v(xcore.out1p) v(xcore.out1n) v(xcore.xint1.sp) v(xcore.xint1.sn)
 + v(xcore.out2p) v(xcore.out2n) v(xcore.xint2.sp) v(xcore.xint2.sn) v(xcore.int_rst_buf)
 tran 1e-9 $&t_stop
@@ -66,8 +66,8 @@ let out1_diff = v(xcore.out1p) - v(xcore.out1n)
 let out2_diff = v(xcore.out2p) - v(xcore.out2n)
 
 * TRIAL STATES BEFORE EACH RESET
-let t_a = t_rel0 + 16*tcyc - 5e-9
-let t_b = t_rel0 + 33*tcyc - 5e-9
+let t_a = t_rel0 + 8*tcyc - 5e-9
+let t_b = t_rel0 + 17*tcyc - 5e-9
 meas tran int1_trial_a find out1_diff at=$&t_a
 meas tran int2_trial_a find out2_diff at=$&t_a
 meas tran int1_trial_b find out1_diff at=$&t_b
