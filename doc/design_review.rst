@@ -227,7 +227,9 @@ integrator 1 that the datasheet quotes.
      - Both integrators short their outputs through a bootstrapped resetswitch (0.2 kohm
        at ss_cold). Reset states 18 to 233 uV (integrator 1) and 60 to 200 uV (integrator 2)
        in ten samples at ss_cold, extracted.
-     - reset_state rows; residual_offset met at 1.26 mV worst in the CI run of 8c8ddd5
+     - reset_state rows; residual_offset met at 1.26 mV worst in the CI runs of 8c8ddd5 and
+       e832e46. The power-up reset is still made by the plain pair (up to 3.1 mV on Ci1),
+       held by two open rows
    * - DM-7
      - The model never limited an integrator's output, so its overload figures were those
        of an ideal loop.
@@ -238,6 +240,7 @@ integrator 1 that the datasheet quotes.
    * - DM-8
      - The documents did not say whether the whole IP signs off.
      - misleading
-     - Records and plots name their run and commit, the review and the datasheet follow
-       the runs. The README does not yet open with the results table and verdict lines.
-     - open: README and the int1_step crossings (crossings_int1_step in the open items)
+     - The README opens with the block diagram, the rows of the specification from the CI
+       run of e832e46 with worst and typical figures, and both verdict lines. Records and
+       plots name their run and commit, and the review and the datasheet follow the runs.
+     - make results-table; int1_step at the crossings is still open (crossings_int1_step)

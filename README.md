@@ -14,7 +14,75 @@ inside the transistor simulations by co-simulation and goes through the kit's Op
 flow. A real-number SystemVerilog model of the loop, with its parameters from block
 simulations at each corner, carries the SNDR.
 
-The pins, hierarchy, controller states, results, area and plots are in the
+## Block diagram
+
+```
+            VREFP VREFN VCM            IBIAS (5 uA)
+               |    |    |                 |
+  INP --[boot]-+-Cs1-+--+---------+   +---------+     +---------+
+  INN --[boot]-+-Cs1-+  | ota1    |   | bias,   |     | trimdac |
+               |  Ci1   | Miller, +---+ VCMX    +-----+ 5-bit + |
+               |  3 pF  | SC CMFB |   | divider |     | HALF    |
+               |        +----+----+   +---------+     +----+----+
+               |   integrator 1  \________________________/ (first-stage nodes TRP, TRN)
+               |             |
+               |        [boot] Cs2, Cd2, Ci2
+               |             |
+               |        ota2 (integrator 2) ---> comparator (StrongARM + SR latch) ---> DOUT
+               |                                      |
+  CLK ---> clockgen (P1, P2, P1D, P2D)                +--> DAC gating of both integrators
+  RST_N, LOAD, TRIM_IN, MEAS ---> cal_ctrl ---> CAL, HALF, INT_RST, TRIM[4:0] ---> CAL_DONE
+```
+
+## Results
+
+The rows of the specification as the CI run of e832e46 on a clean clone judged them. Worst is over the
+corners and mismatch samples of the row, typical is the figure at tt where the row runs
+there. "extracted" means a whole-IP or integrator bench on the extracted layout of integrator 1
+with every other block as its schematic, "model" the real-number model with parameters from
+block simulations at the same corner. The table is made by `make results-table` from that
+run's signoff output.
+
+| Configuration | Row | Limit | Worst | At | Typical (tt) | Source | Status |
+|---|---|---|---|---|---|---|---|
+| integrator1 | int1_settling_error | at most 0.1% | 0.0041209% | ss_cold | 0.0019978% | extracted | met |
+| integrator1 | ota1_dc_gain | at least 60 dB | 65.519 dB | ff_hot | 68.07 dB | extracted | met |
+| integrator1 | ota1_phase_margin | at least 55 deg | 65.452 deg | ff_hot | 69.894 deg | extracted | met |
+| integrator1 | ota1_cmfb_phase_margin | at least 45 deg | 67.416 deg | ff_hot | 68.722 deg | extracted | met |
+| hebdel | ramp_tracking | at most 2% | 0.4868% | tt | 0.4868% | extracted | met |
+| hebdel | dc_density | at most 2% | 0.3906% | tt | 0.3906% | extracted | met |
+| hebdel | residual_offset | at most 2 mV | 1.2578 mV | ss_cold sample 1 | not run at tt | extracted | met |
+| hebdel | offset_before_trim | none, reported | 0.58533 mV | ss_cold sample 1 | not run at tt | extracted | measured on the schematic (stretch) |
+| hebdel | trim_range | at least 20 mV | 22.838 mV | ss_cold | 28.145 mV | extracted | met |
+| hebdel | sndr | at least 72 dB | 78.45 dB | ff_hot | 79.75 dB | model | met |
+| hebdel | sndr_stretch | at least 78 dB | 78.45 dB | ff_hot | 79.75 dB | model | met (stretch) |
+| hebdel | model_agreement | at most 10 mV | 0.41783 mV | tt | 0.41783 mV | model and extracted | met |
+| hebdel | power | at most 0.70 mW | 0.18499 mW | tt | 0.18499 mW | extracted | met |
+| hebdel | int1_settling_error | at most 0.1% | 0.0041459% | ss_cold | 0.0019978% | extracted | met |
+| hebdel | ota1_dc_gain | at least 60 dB | 65.519 dB | ff_hot | 68.07 dB | extracted | met |
+| hebdel | ota1_phase_margin | at least 55 deg | 65.452 deg | ff_hot | 69.894 deg | extracted | met |
+| hebdel | ota1_cmfb_phase_margin | at least 45 deg | 67.416 deg | ff_hot | 68.722 deg | extracted | met |
+| hebdel | ota2_phase_margin | at least 55 deg | 74.469 deg | ff_hot | 76.838 deg | schematic | met |
+| hebdel | ota2_cmfb_phase_margin | at least 45 deg | 60.628 deg | ff_hot | 61.595 deg | schematic | met |
+| hebdel | controller_bench | at most 0 count | 0 count | tt | 0 count | logic | met |
+| hebdel | controller_cycles | at most 96 cycles | 94 cycles | tt | 94 cycles | logic | met |
+| hebdel | controller_reset | at most 0 count | 0 count | tt | 0 count | logic | met |
+| hebdel | controller_route | at most 0 count | 0 count | tt | 0 count | flow | met |
+| hebdel | controller_slack_slow | at least 0 ns | 0.344 ns | tt | 0.344 ns | flow | met |
+| hebdel | controller_slack_fast | at least 0 ns | 0.114 ns | tt | 0.114 ns | flow | met |
+
+The last lines of `signoff run` in that run:
+
+```
+SIGNOFF PASS integrator1: 6 passed; not applicable: lef, rebuilt, goals
+SIGNOFF OPEN hebdel (not signed off): 2 passed; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals
+```
+
+Every row of the specification is met, and the whole IP is at SIGNOFF OPEN, not signed off:
+two project rows stay open, the charge that each integrator keeps at the end of the power-up
+reset (int1_powerup_state_mismatch and int2_powerup_state_mismatch, up to 3.1 and 3.6 mV
+against 0.3 mV at ss_cold), which makes 4 of the 10 calibration samples settle one code off
+the nearest. The project rows, the pins, hierarchy, controller states, area and plots are in the
 [datasheet](doc/datasheet.md). What is still open is listed in `signoff/pending`, which CI
 prints.
 
@@ -58,11 +126,13 @@ tests, the layout and `signoff run` on both configurations in `signoff/`.
 
 Every whole-IP deck runs at reltol 1e-3 with trtol=1 and a 1 ns step limit, which keep the
 Newton updates of the kit's PSP model small at fast internal edges (see Design failures).
-The CI run of c3beb51 on a clean clone took 65 minutes of wall time on 8 cores: the tests
-and the layout, then the integrator-1 configuration (about 10 minutes) and the whole IP (55
-minutes of runs and 2 of planted faults). The table gives the time of the long runs in that
-run, one thread a run, with every core busy. The CI time is above the aim of 30 minutes,
-because the whole-IP benches on transistors alone take about 340 CPU minutes.
+The CI run of e832e46 on a clean clone took 77 minutes of wall time and 497 CPU minutes on 8
+cores (user time of the whole `.ci/run`, so a machine with 2 cores needs about four times the
+wall time): the tests and the layout, then the integrator-1 configuration (about 8 minutes)
+and the whole IP (59 minutes of runs and 10 of planted faults). The reset_state trials were
+then shortened from 16 to 8 cycles to bring CI under 75 minutes. The table gives the time of
+the long runs, one thread a run, with every core busy. The CI time is above the aim of 30
+minutes, because the whole-IP benches on transistors alone take about 340 CPU minutes.
 
 | Bench | Cycles | Runs | Time per run |
 |---|---|---|---|
@@ -71,7 +141,8 @@ because the whole-IP benches on transistors alone take about 340 CPU minutes.
 | model_agreement (whole IP, then block simulations and the model) | 130 | tt | 21 min |
 | calibration | 137 | 10 samples at ss_cold | 17 min |
 | int1_step, extracted | 3 x 13 | 5 runs | up to 7 min |
-| sndr_model (block simulations, then 65,536 cycles of the model) | | 3 corners | about 1 min |
+| reset_state (the core in CAL, power-up and two trials) | 27 | 3 corners and 10 samples at ss_cold | about 3 min |
+| sndr_model (block simulations, then 65,536 cycles of the model) | | 3 corners | 2 to 3 min |
 | controller_flow | | once | about 1.5 min on 2 cores |
 | trim_range, power, loop and leaf-cell benches | | 3 corners | a few minutes or less |
 

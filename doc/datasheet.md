@@ -160,87 +160,113 @@ of the offset from the code boundary.
 
 | Term | Size | Shift of the decision, input-referred | Source |
 |---|---|---|---|
-| Trial gain (integrator 2 at the decision per mV of offset seen) | 24.1 per mV | | calibration, samples 1 and 2 at ss_cold, extracted, circuits of 763ab87 (review: 24 to 29 per mV) |
-| Integrator 1 reset state, weight 0.23 to 0.28 | at most 0.23 mV | at most 0.07 mV | reset_state, 10 samples at ss_cold, extracted |
-| Integrator 2 reset state, weight 1/24.1 | at most 0.20 mV | under 0.01 mV | reset_state, 10 samples at ss_cold, extracted |
+| Trial gain (integrator 2 at the decision per mV of offset seen) | 21.6 to 23.0 per mV | | calibration, 10 samples at ss_cold, extracted, CI run of e832e46 |
+| Integrator 1 state after a trial reset, weight 0.34 | at most 0.23 mV | at most 0.08 mV | reset_state, 10 samples at ss_cold, extracted, same CI run |
+| Integrator 1 state after the power-up reset, before the first trial | 0.23 to 3.1 mV | up to 1.05 mV | reset_state, same run (open row) |
+| Integrator 2 state after a trial reset, weight 1/22 | at most 0.20 mV | under 0.01 mV | reset_state, same run |
+| Integrator 2 state after the power-up reset | 1.3 to 3.6 mV | up to 0.16 mV | reset_state, same run (open row) |
 | ota2 offset, integrated through Cs2 in every cycle | | up to 0.43 mV | review of the drawn integrator, three samples at ss_cold |
-| Comparator offset and what is left of integrator 2 in the fit | 1.32 mV rms at integrator 2 | about 0.05 mV | calibration, samples 1 and 2 at ss_cold |
 | Half a trim step | | 0.7 mV | trim_range at ss_cold |
 
-Before the reset was mended, integrator 1 read -4.3 to +9.3 mV a quarter cycle after each
-release in samples 1 and 2, which moved the decision by up to 2.2 mV in the early trials and
-by up to 1.0 mV in the trials that set the code. Sample 2 chose code 15 where 16 was nearest. Both integrators now short their outputs in reset
-through a bootstrapped switch (resetswitch, 0.2 kohm at ss_cold). The trial tables of every
-sample are in the calibration codes record (`make calibration-codes`).
+Both integrators short their outputs in a trial reset through a bootstrapped switch
+(resetswitch, 0.2 kohm at ss_cold). Its boost capacitor charges only while INT_RST is low,
+and INT_RST is high from the supply ramp to the first trial, so the power-up reset is made by
+the plain pair alone. In the CI run of e832e46 the residual offset is met (1.26 mV worst), but
+4 of the 10 samples chose a code next to the nearest, each after a wrong first trial, where
+offsets of -0.6 to +0.6 mV met the power-up state. The later trials of every sample decided
+right. The trial tables of every sample are in the calibration codes record
+(`make calibration-codes`). The offset search on the model (doc/search_yield.md, 1000 draws)
+takes the trial-reset states for every trial, so it does not show this first-trial error.
 
 ## Results
 
-Every figure below comes from the sign-off run that `.ci/run` made on a clean clone of
-commit c3beb51 (`signoff run` on signoff/integrator1.toml and signoff/hebdel.toml, 65
-minutes of wall time on 8 cores), unless its line names another run. In that run integrator1
-gave SIGNOFF PASS and hebdel gave SIGNOFF FAIL, on residual_offset (not yet on the pending
-list) and on the planted logic fault, whose bench signoff read as a crashed command. Both were
-mended in 064a55a without a change to the design files, and the CI run of 064a55a (69 minutes)
-gave SIGNOFF PASS for integrator1 and SIGNOFF OPEN for hebdel, with residual_offset the only
-open row. The whole IP is therefore not signed off. "Extracted" means the
-extracted layout of integrator 1 (ota1, its CMFB, the bootstrapped switches, the switches and
-the capacitor arrays) with every other block as its schematic, "schematic" a block alone on
-its schematic, "model" the real-number model with its parameters from block simulations at the
-same corner, and "logic" or "flow" the controller's RTL bench or its routed netlist. Corners
-are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, wcs passives) and ff_hot (ff, 1.32 V, 85 C,
-bcs passives). The worst is taken over the corners or samples listed.
+Every figure below comes from the CI run of e832e46 on a clean clone (`signoff run` on
+signoff/integrator1.toml and signoff/hebdel.toml, 77 minutes of wall time on 8 cores), as
+`make results-table` writes it from that run. integrator1 is at SIGNOFF PASS and hebdel at
+SIGNOFF OPEN, so the whole IP is not signed off: the two power-up reset rows stand open (see
+Offset calibration). "extracted" means the extracted layout of integrator 1 (ota1, its CMFB,
+the bootstrapped switches, the switches and the capacitor arrays) with every other block as
+its schematic, "schematic" a block alone on its schematic, "model" the real-number model with
+its parameters from block simulations at the same corner, and "logic" or "flow" the
+controller's RTL bench or its routed netlist. Corners are tt (1.2 V, 27 C), ss_cold (ss,
+1.08 V, -40 C, wcs passives) and ff_hot (ff, 1.32 V, 85 C, bcs passives). Worst is taken over
+the corners or samples of the row, typical is the figure at tt. The status words are signoff's.
 
-### Rows of the specification
+| Configuration | Verdict | Checks |
+|---|---|---|
+| integrator1 | SIGNOFF PASS | lock pass, drc pass, lvs pass, pex pass, lef n/a, spec pass, rebuilt n/a, goals n/a, faults pass |
+| hebdel | SIGNOFF OPEN | lock pass, logic n/a, liberty n/a, arcs n/a, reference n/a, spec open, rebuilt n/a, goals n/a, faults pass |
 
-| Row | Limit | Worst | At | Source | Bench | Status |
-|---|---|---|---|---|---|---|
-| SNDR for a -6 dBFS tone, thermal noise estimated from .noise | at least 72 dB | 78.81 dB (79.57 tt, 81.05 ss_cold) | ff_hot | model | sndr_model | met |
-| SNDR, stretch | at least 78 dB | 78.81 dB | ff_hot | model | sndr_model | met |
-| Integrator-1 output, model against transistors, rms over 100 cycles | at most 10 mV | 0.50 mV | tt | model and extracted | model_agreement | met |
-| Integrator-1 settling error, full-scale step | at most 0.1% | 0.0038% | ss_cold | extracted | int1_step | met |
-| First OTA DC gain | at least 60 dB | 65.5 dB | ff_hot | extracted | ota1_loop | met |
-| First OTA phase margin, integrating-phase load | at least 55 deg | 66.2 deg | ff_hot | extracted | ota1_loop | met |
-| First OTA CMFB margin | at least 45 deg | 67.5 deg | ff_hot | extracted | ota1_cm_loop | met |
-| Residual offset after calibration, 10 mismatch samples | at most 2 mV | 2.17 mV | ss_cold sample 7 | extracted | calibration | missed |
-| Offset before trim, 10 mismatch samples | reported | 0.09 to 0.71 mV (-0.37 to +0.71 signed) | ss_cold | extracted | calibration | reported |
-| Power of the whole modulator | at most 0.70 mW | 0.185 mW on transistors, 0.191 mW with the controller's 6.4 uW from the flow | tt | extracted, and flow for the controller | power | met |
-| Ramp tracking, density against a slow ramp | at most 2% | 0.49% | tt | extracted | ramp | met |
-| DC density error at +0.5 and -0.5 FS | at most 2% | 0.59% | tt | extracted | dc_steps | met |
-| Trim range, smaller direction | at least 20 mV | 22.7 mV (32.3 greatest) | ss_cold | extracted | trim_range | met |
-| Second OTA phase margin | at least 55 deg | 74.5 deg | ff_hot | schematic | ota2_loop | met |
-| Second OTA CMFB margin | at least 45 deg | 60.6 deg | ff_hot | schematic | ota2_cm_loop | met |
-| Controller bench around the model: failed checks, cycles to CAL_DONE, unknown outputs | 0, at most 96, 0 | 0, 94, 0 | | logic (model and Icarus) | controller_sim | met |
-| Controller routing violations, slow and fast slack with a 5% derate | 0, at least 0 ns, at least 0 ns | 0, 0.344 ns, 0.114 ns (hold) | slow 1.08 V 125 C, fast 1.32 V -40 C | flow | controller_flow | met |
+Rows of the specification:
 
-The first four rows of the integrator and ota1 come from signoff/integrator1.toml (SIGNOFF
-PASS in the same run), which also holds zero DRC errors and an LVS match for ota1,
-bootswitch and integrator1, and catches the planted layout fault (CMFB gate open). Whole-IP
-benches run every other block as its schematic, with integrator 1 extracted. The residual
-offset is set by the search, which chose a code next to the nearest in 4 of the 10 samples
-(the calibration codes record of `make calibration-codes`), and stays in `signoff/pending`.
+| Configuration | Row | Limit | Worst | At | Typical (tt) | Source | Status |
+|---|---|---|---|---|---|---|---|
+| integrator1 | int1_settling_error | at most 0.1% | 0.0041209% | ss_cold | 0.0019978% | extracted | met |
+| integrator1 | ota1_dc_gain | at least 60 dB | 65.519 dB | ff_hot | 68.07 dB | extracted | met |
+| integrator1 | ota1_phase_margin | at least 55 deg | 65.452 deg | ff_hot | 69.894 deg | extracted | met |
+| integrator1 | ota1_cmfb_phase_margin | at least 45 deg | 67.416 deg | ff_hot | 68.722 deg | extracted | met |
+| hebdel | ramp_tracking | at most 2% | 0.4868% | tt | 0.4868% | extracted | met |
+| hebdel | dc_density | at most 2% | 0.3906% | tt | 0.3906% | extracted | met |
+| hebdel | residual_offset | at most 2 mV | 1.2578 mV | ss_cold sample 1 | not run at tt | extracted | met |
+| hebdel | offset_before_trim | none, reported | 0.58533 mV | ss_cold sample 1 | not run at tt | extracted | measured on the schematic (stretch) |
+| hebdel | trim_range | at least 20 mV | 22.838 mV | ss_cold | 28.145 mV | extracted | met |
+| hebdel | sndr | at least 72 dB | 78.45 dB | ff_hot | 79.75 dB | model | met |
+| hebdel | sndr_stretch | at least 78 dB | 78.45 dB | ff_hot | 79.75 dB | model | met (stretch) |
+| hebdel | model_agreement | at most 10 mV | 0.41783 mV | tt | 0.41783 mV | model and extracted | met |
+| hebdel | power | at most 0.70 mW | 0.18499 mW | tt | 0.18499 mW | extracted | met |
+| hebdel | int1_settling_error | at most 0.1% | 0.0041459% | ss_cold | 0.0019978% | extracted | met |
+| hebdel | ota1_dc_gain | at least 60 dB | 65.519 dB | ff_hot | 68.07 dB | extracted | met |
+| hebdel | ota1_phase_margin | at least 55 deg | 65.452 deg | ff_hot | 69.894 deg | extracted | met |
+| hebdel | ota1_cmfb_phase_margin | at least 45 deg | 67.416 deg | ff_hot | 68.722 deg | extracted | met |
+| hebdel | ota2_phase_margin | at least 55 deg | 74.469 deg | ff_hot | 76.838 deg | schematic | met |
+| hebdel | ota2_cmfb_phase_margin | at least 45 deg | 60.628 deg | ff_hot | 61.595 deg | schematic | met |
+| hebdel | controller_bench | at most 0 count | 0 count | tt | 0 count | logic | met |
+| hebdel | controller_cycles | at most 96 cycles | 94 cycles | tt | 94 cycles | logic | met |
+| hebdel | controller_reset | at most 0 count | 0 count | tt | 0 count | logic | met |
+| hebdel | controller_route | at most 0 count | 0 count | tt | 0 count | flow | met |
+| hebdel | controller_slack_slow | at least 0 ns | 0.344 ns | tt | 0.344 ns | flow | met |
+| hebdel | controller_slack_fast | at least 0 ns | 0.114 ns | tt | 0.114 ns | flow | met |
 
-### Project rows
+Project rows:
 
-| Row | Limit | Worst | At | Source |
-|---|---|---|---|---|
-| Lowest summing node of integrator 1 in the full-scale step | at least 0 V | 0.043 V | ss_cold | extracted |
-| Full-scale against eighth-scale step, zero step subtracted | -0.1 to 0.1% | 0.014% | ss_cold | extracted |
-| Settling at ss, 1.08 V, 85 C (with 20 fF more per driven gate) | at most 0.1% | 0.0020% (0.0019%) | ss, 85 C | extracted |
-| Summing-node common mode at the end of reset | at most 5 mV | 0.09 mV | ss_cold | extracted |
-| ota1 output common mode at the end of reset | at most 50 mV | 5.4 mV | ff_hot | extracted |
-| ota1 gain at +0.55 and -0.55 V differential | at least 60 dB | 64.9 dB | ff_hot | extracted |
-| Phase-1 margins: ota1, ota1 CMFB, ota2, ota2 CMFB | at least 45 deg | 62.6, 67.3, 67.8, 55.0 deg | ff_hot | extracted (ota1), schematic (ota2) |
-| Comparator decisions right, decision time at 1 mV | 1, at most 50 ns | 1, 15.3 ns | ff_hot | schematic |
-| Non-overlap gaps, delayed-phase lags | 2 to 8 ns, 1 to 4 ns | 3.00 to 4.46 ns, 1.83 to 2.62 ns | every corner | schematic |
-| Delayed-phase gap, phase-1d width | at least 0.5 ns, 180 ns | 1.17 ns, 192.9 ns | ff_hot, ss_cold | schematic |
-| Bootstrapped gate over IN or OUT | at most 1.32 V | 1.15 V | ff_hot | extracted |
-| Trim DAC step error, half step | at most 0.5 LSB, 0.9 to 1.1 Iu | 0.018 LSB, 1.002 Iu | ss_cold | schematic |
+| Configuration | Row | Limit | Worst | At | Typical (tt) | Source | Status |
+|---|---|---|---|---|---|---|---|
+| hebdel | int1_sum_node_min | at least 0 V | 0.042659 V | ss_cold | 0.077876 V | extracted | met |
+| hebdel | int1_step_linearity | -0.1 to 0.1% | 0.0125% | ss_cold | 0.0103% | extracted | met |
+| hebdel | int1_reset_sum_cm | at most 5 mV | 0.0963 mV | ss_cold | 0.06035 mV | extracted | met |
+| hebdel | int1_reset_out_cm | at most 50 mV | 5.4402 mV | ff_hot | 2.5255 mV | extracted | met |
+| hebdel | int1_settling_hot | at most 0.1% | 0.0022487% | ss_cold temp=85 | not run at tt | extracted | met |
+| hebdel | int1_settling_hot_wired | at most 0.1% | 0.0021487% | ss_cold gate_wire=30f temp=85 | not run at tt | extracted | met |
+| hebdel | int1_reset_state | at most 300 uV | 78.326 uV | ff_hot | 11.607 uV | extracted | met |
+| hebdel | int1_reset_state_mismatch | at most 300 uV | 232.64 uV | ss_cold sample 1 | not run at tt | extracted | met |
+| hebdel | int2_reset_state | at most 300 uV | 21.108 uV | ss_cold | 0.73755 uV | extracted | met |
+| hebdel | int2_reset_state_mismatch | at most 300 uV | 200.37 uV | ss_cold sample 1 | not run at tt | extracted | met |
+| hebdel | int1_powerup_state_mismatch | at most 300 uV | 3102.2 uV | ss_cold sample 1 | not run at tt | extracted | pending |
+| hebdel | int2_powerup_state_mismatch | at most 300 uV | 3574.5 uV | ss_cold sample 3 | not run at tt | extracted | pending |
+| hebdel | ota1_phase1_margin | at least 45 deg | 61.726 deg | ff_hot | 66.942 deg | extracted | met |
+| hebdel | ota1_cmfb_phase1_margin | at least 45 deg | 67.172 deg | ff_hot | 67.975 deg | extracted | met |
+| hebdel | ota2_phase1_margin | at least 45 deg | 67.801 deg | ff_hot | 70.572 deg | schematic | met |
+| hebdel | ota2_cmfb_phase1_margin | at least 45 deg | 54.961 deg | ff_hot | 56.354 deg | schematic | met |
+| hebdel | ota1_gain_swing_pos | at least 60 dB | 64.858 dB | ff_hot | 67.238 dB | extracted | met |
+| hebdel | ota1_gain_swing_neg | at least 60 dB | 64.86 dB | ff_hot | 67.241 dB | extracted | met |
+| hebdel | comparator_correct | at least 1 | 1 | tt | 1 | schematic | met |
+| hebdel | comparator_decision_time | at most 50 ns | 15.321 ns | ff_hot | 11.335 ns | schematic | met |
+| hebdel | clock_gap12 | 2 to 8 ns | 3.1081 ns | ff_hot | 3.5361 ns | schematic | met |
+| hebdel | clock_gap21 | 2 to 8 ns | 3.0017 ns | ff_hot | 3.3955 ns | schematic | met |
+| hebdel | clock_lag1d | 1 to 4 ns | 1.9267 ns | ff_hot | 2.134 ns | schematic | met |
+| hebdel | clock_lag2d | 1 to 4 ns | 1.8292 ns | ff_hot | 2.0062 ns | schematic | met |
+| hebdel | clock_gap_delayed | at least 0.5 ns | 1.1724 ns | ff_hot | 1.3893 ns | schematic | met |
+| hebdel | clock_phase_width | at least 180 ns | 192.95 ns | ss_cold | 193.59 ns | schematic | met |
+| hebdel | bootswitch_vgs_max | at most 1.32 V | 1.1475 V | ff_hot | 1.0553 V | extracted | met |
+| hebdel | trimdac_dnl | at most 0.5 LSB | 0.018061 LSB | ss_cold | 0.011783 LSB | schematic | met |
+| hebdel | trimdac_half_step | 0.9 to 1.1 Iu | 1.0017 Iu | ss_cold | 1.001 Iu | schematic | met |
 
-Three circuit and layout faults and one logic fault are planted as patches that the sign-off
+Four circuit and layout faults and one logic fault are planted as patches that the sign-off
 applies to a copy: Miller capacitors of ota2 made too small (caught by ota2_phase_margin), the
 gate of ota1's CMFB device left open in the layout (caught by LVS), ota1's bias mirror at a
-fifth of its width (caught by sndr, 47.9 dB at tt) and a search trial one cycle too long in
-cal_ctrl (caught by controller_bench).
+fifth of its width (caught by sndr), integrator 2's bootstrapped reset short left out (caught
+by int2_reset_state, 1.76 mV at ss_cold) and a search trial one cycle too long in cal_ctrl
+(caught by controller_bench). All five were caught in the CI run of e832e46.
 
 ## Model
 
@@ -325,9 +351,9 @@ time in searches) is added beside it, for 0.191 mW in all against the limit of 0
 
 | Cell | Area | Source |
 |---|---|---|
-| integrator1 (ota1, both bootstrapped switches, switches, capacitor arrays) | 64,811 um2 | extracted layout |
+| integrator1 (ota1, both input bootswitches, the resetswitch, switches, capacitor arrays) | 69,676 um2 | extracted layout |
 | of which ota1 | 14,591 um2 | extracted layout |
-| of which one bootswitch | 1,633 um2 | extracted layout |
+| of which one bootswitch, the resetswitch | 1,633 um2 each | extracted layout |
 | cal_ctrl | 3,186 um2 of cells on a 12,147 um2 die | flow |
 | integrator2, ota2, comparator, clockgen, trimdac, bias, VCMX, stage1 drivers, buffers | about 43,000 um2 | estimate |
 | Total | about 0.12 mm2 | estimate |
@@ -360,6 +386,7 @@ The layout picture is drawn by `make layout-png` from the cells that `make layou
 ## Open items
 
 The open items are listed in `signoff/pending`, which CI prints. The sinc3 decimator and the
-chopped first OTA are later work of the specification. The layout wiring still places its pin
-drops by a search, the gating drivers of stage 1 are not drawn, and the search on transistors
-runs at ss_cold only.
+chopped first OTA are later work of the specification. The layout is still drawn with a row placer
+and a channel router, the gating drivers of stage 1 are not drawn, the search on transistors
+runs at ss_cold only, and the power-up reset leaves up to 3.6 mV on Ci (the power-up reset
+rows), so 4 of the 10 calibration samples settle one code off the nearest.
