@@ -244,3 +244,9 @@ integrator 1 that the datasheet quotes.
        run of e832e46 with worst and typical figures, and both verdict lines. Records and
        plots name their run and commit, and the review and the datasheet follow the runs.
      - make results-table; int1_step at the crossings is still open (crossings_int1_step)
+   * - DM-9
+     - The results tables gave sample 1's offset before trim (0.585 mV) as the worst.
+     - misleading
+     - A sentence under each table gives the range, -0.997 to +0.555 mV, from the
+       calibration codes of the same run.
+     - Calibration codes record

@@ -227,6 +227,9 @@ Rows of the specification:
 | hebdel | controller_slack_slow | at least 0 ns | 0.344 ns | tt | 0.344 ns | flow | met |
 | hebdel | controller_slack_fast | at least 0 ns | 0.114 ns | tt | 0.114 ns | flow | met |
 
+Over the ten samples the offset before trim runs from -0.997 mV (sample 5) to +0.555 mV
+(sample 3), from the calibration codes of the same run.
+
 Project rows:
 
 | Configuration | Row | Limit | Worst | At | Typical (tt) | Source | Status |
